@@ -17,7 +17,7 @@ signoff: all
 	$(SIGNOFF) run signoff/rovtrack.toml
 
 gmid:
-	$(PYTHON) tools/gmid.py tables --out build/gmid
+	$(PYTHON) tools/gmid.py build
 
 clean:
 	rm -rf build
