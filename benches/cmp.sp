@@ -44,10 +44,11 @@ xrn10 q9 inn 0 rppd w=1e-6 l=38.7e-6
 xc vdda dvdd 0 inp inn out pd pdb vbp cmp
 xload bout out dvdd 0 sg13g2_buf_1
 ehalf half 0 dvdd 0 0.5
+ehalfa halfa 0 vdda 0 0.5
 
 .control
 set num_threads=1
-save v(out) v(half) v(d0) v(xc.n2) v(xc.n3) i(vdda)
+save v(out) v(half) v(halfa) v(d0) v(xc.n2) v(xc.n3) i(vdda)
 
 * TRIP SEARCH
 * Coarse sweep of the differential input, then a fine one around the crossing.
@@ -57,7 +58,7 @@ let lo = vx_coarse - 0.4m
 let hi = vx_coarse + 0.4m
 dc vtrip $&lo $&hi 4u
 meas dc vx find v(d0) when v(out)=v(half) rise=1
-meas dc trip_v find v(xc.n2) when v(xc.n3)=1.0 cross=1
+meas dc trip_v find v(xc.n2) when v(xc.n3)=v(halfa) cross=1
 let trip_mv = vx*1e3
 set vtrip_normal = $&vx
 echo "trip_mv = $&trip_mv"
@@ -70,8 +71,8 @@ alter @vstep[pwl] = [ 0 -2.5m 300n -2.5m 301n 3m 1000n 3m 1010n 2.5m 1300n 2.5m 
 tran 1n 2.3u
 meas tran t_rise when v(out)=v(half) rise=1 from=300n
 meas tran t_fall when v(out)=v(half) fall=1 from=1300n
-meas tran clamp_lo_v avg v(xc.n2) from=1100n to=1290n
-meas tran clamp_hi_v avg v(xc.n2) from=2100n to=2290n
+meas tran clamp_hi_v avg v(xc.n2) from=1100n to=1290n
+meas tran clamp_lo_v avg v(xc.n2) from=2100n to=2290n
 meas tran i_low avg i(vdda) from=100n to=290n
 meas tran i_high avg i(vdda) from=1100n to=1290n
 let t_rise_ns = (t_rise - 300.5n)*1e9
@@ -86,43 +87,59 @@ echo "i_vdda_ua = $&i_vdda_ua"
 * LOW-POWER MODE
 alter vmlp dc = 1
 dc vtrip -20m 20m 0.2m
-meas dc vx_coarse find v(d0) when v(out)=v(half) rise=1
-let lo = vx_coarse - 0.4m
-let hi = vx_coarse + 0.4m
+meas dc vx_coarse_lp find v(d0) when v(out)=v(half) rise=1
+let lo = vx_coarse_lp - 0.4m
+let hi = vx_coarse_lp + 0.4m
 dc vtrip $&lo $&hi 4u
-meas dc vx find v(d0) when v(out)=v(half) rise=1
-let trip_lp_mv = vx*1e3
-set vtrip_lp = $&vx
+meas dc vx_lp find v(d0) when v(out)=v(half) rise=1
+let trip_lp_mv = vx_lp*1e3
+set vtrip_lp = $&vx_lp
 echo "trip_lp_mv = $&trip_lp_mv"
 alter vtrip dc = $vtrip_lp
 alter @vstep[pwl] = [ 0 -2.5m 500n -2.5m 501n 3m 4500n 3m 4550n 2.5m 5500n 2.5m 5501n -3m 10000n -3m ]
 tran 5n 10u
-meas tran t_rise when v(out)=v(half) rise=1 from=500n
-meas tran t_fall when v(out)=v(half) fall=1 from=5500n
-meas tran i_low avg i(vdda) from=100n to=490n
-meas tran i_high avg i(vdda) from=4000n to=4490n
-let t_rise_lp_ns = (t_rise - 500.5n)*1e9
-let t_fall_lp_ns = (t_fall - 5500.5n)*1e9
-let i_vdda_lp_ua = -(i_low + i_high)/2*1e6
+meas tran t_rise_lp when v(out)=v(half) rise=1 from=500n
+meas tran t_fall_lp when v(out)=v(half) fall=1 from=5500n
+meas tran i_low_lp avg i(vdda) from=100n to=490n
+meas tran i_high_lp avg i(vdda) from=4000n to=4490n
+let t_rise_lp_ns = (t_rise_lp - 500.5n)*1e9
+let t_fall_lp_ns = (t_fall_lp - 5500.5n)*1e9
+let i_vdda_lp_ua = -(i_low_lp + i_high_lp)/2*1e6
 echo "t_rise_lp_ns = $&t_rise_lp_ns"
 echo "t_fall_lp_ns = $&t_fall_lp_ns"
 echo "i_vdda_lp_ua = $&i_vdda_lp_ua"
 
 * WAKE
-* pd falls at 200 ns in normal mode with the input held 3 mV above the trip.
+* pd falls at 200 ns in normal mode, with the input held 3 mV above the trip and then 3 mV below it.
+* The wake time is the last moment the bit sits on the wrong side of dvdd/2, so a start-up glitch
+* counts, and a bit that never settles reads as the whole 1.8 us.
 alter vmlp dc = 0
 alter vtrip dc = $vtrip_normal
 alter @vstep[pwl] = [ 0 3m 2000n 3m ]
 alter @vmpd[pwl] = [ 0 1 200n 1 201n 0 2000n 0 ]
 tran 1n 2u
-meas tran t_wake when v(out)=v(half) rise=1 from=200n
-let t_wake_ns = (t_wake - 200.5n)*1e9
-echo "t_wake_ns = $&t_wake_ns"
+meas tran i_pd avg i(vdda) from=50n to=190n
+meas tran out_pd_v max v(out) from=50n to=190n
+let i_vdda_pd_ua = -i_pd*1e6
+echo "i_vdda_pd_ua = $&i_vdda_pd_ua"
+echo "out_pd_v = $&out_pd_v"
+let wrong = (v(out) lt v(half)) * (time gt 200.5n)
+let t_wake_hi_ns = vecmax((time - 200.5n)*wrong)*1e9 + 0
+echo "t_wake_hi_ns = $&t_wake_hi_ns"
+set t_wake_hi = $&t_wake_hi_ns
 
-* With the input 3 mV below the trip the bit must stay low after pd falls.
 alter @vstep[pwl] = [ 0 -3m 2000n -3m ]
 tran 1n 2u
-meas tran wake_glitch_v max v(out) from=200n to=2000n
+let wrong = (v(out) gt v(half)) * (time gt 200.5n)
+let t_wake_lo_ns = vecmax((time - 200.5n)*wrong)*1e9 + 0
+meas tran wake_glitch_v max v(out) from=200.5n to=2000n
+echo "t_wake_lo_ns = $&t_wake_lo_ns"
 echo "wake_glitch_v = $&wake_glitch_v"
+let t_wake_hi_ns = $t_wake_hi
+let t_wake_ns = t_wake_hi_ns
+if t_wake_lo_ns > t_wake_hi_ns
+  let t_wake_ns = t_wake_lo_ns
+end
+echo "t_wake_ns = $&t_wake_ns"
 .endc
 .end

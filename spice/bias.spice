@@ -1,0 +1,35 @@
+* rovtrack bias mirror
+.subckt bias vdda vss ibias lp lpb vbp vbu vbc
+
+* BENCH CURRENT DIODE
+* W 2.5 L 10 per 0.1 uA finger puts the diode in moderate inversion (gm/ID near 15).
+* The long L keeps the sinks, whose drains sit near 2.4 V, within 2% of the diode.
+xnd ibias ibias vss vss sg13_hv_nmos w=25u l=10u ng=10
+
+* UNIT LINE
+xnu vbu ibias vss vss sg13_hv_nmos w=25u l=10u ng=10  ; 1 uA, copy of the diode
+xpu vbu vbu vdda vdda sg13_hv_pmos w=10u l=10u ng=20  ; twenty DAC unit devices at 50 nA each
+
+* Four MIM plates of 70 um x 70 um (29 pF) hold the unit line against the charge kick of many DAC cells switching at once.
+xcu1 vbu vdda cap_cmim w=70u l=70u
+xcu2 vbu vdda cap_cmim w=70u l=70u
+xcu3 vbu vdda cap_cmim w=70u l=70u
+xcu4 vbu vdda cap_cmim w=70u l=70u
+
+* COMPARATOR LINE
+* The diode takes 0.5 uA in normal mode and 0.1 uA in lp, so every comparator source on vbp scales by 1/5 at once.
+xnp0 vbp ibias vss vss sg13_hv_nmos w=2.5u l=10u ng=1  ; 0.1 uA, always on
+xnp1 np1 ibias vss vss sg13_hv_nmos w=10u l=10u ng=4  ; 0.4 uA, normal mode only
+xsp1 vbp lpb np1 vss sg13_hv_nmos w=1u l=0.45u ng=1  ; switch on the drain side keeps the sink source at vss
+xpp vbp vbp vdda vdda sg13_hv_pmos w=5u l=4u ng=5  ; W 1 L 4 per 0.1 uA finger, the unit of every comparator source
+
+* CASCODE LINE
+* xpcb has the density of a DAC cascode (W 0.5 L 2 per 50 nA), so a cell cascode source sits at nca.
+* The stacked xpca1 and xpca2 (W 0.375, L 20 together) set the unit device VSD to 0.39 V at ss_cold
+* and 0.53 V at ff_hot, about 0.2 V above its saturation knee at both.
+xnc vbc ibias vss vss sg13_hv_nmos w=3.75u l=10u ng=1  ; 0.15 uA, holds the lp total under 2.3 uA
+xpcb vbc vbc nca vdda sg13_hv_pmos w=1.5u l=2u ng=3
+xpca2 nca vbc nca1 vdda sg13_hv_pmos w=0.375u l=10u ng=1
+xpca1 nca1 vbc vdda vdda sg13_hv_pmos w=0.375u l=10u ng=1
+
+.ends bias
