@@ -96,6 +96,15 @@ def track_report(path, lsb_path):
     return track_error(checkpoints, lsb), lsb, checkpoints
 
 
+def trace_report(path):
+    """Trace rows: time (s), e (volts), code (as a level sum), locked (volts); printed, not judged."""
+    lines = []
+    for time, error, code, locked in read_table(path, 4):
+        lines.append(f"trace {time * 1e6:6.1f} us  e {error * 1e3:+8.2f} mV  code {round(code):+4d}"
+                     f"  locked {int(locked > 0.5)}")
+    return lines
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -106,9 +115,15 @@ def main(argv):
         elif argv[1:] == ["track"]:
             worst, lsb, checkpoints = track_report(os.path.join(folder, "track_points.txt"),
                                                    os.path.join(folder, "track_lsb.txt"))
+            for line in trace_report(os.path.join(folder, "track_trace.txt")):
+                print(line)
             for code, error in checkpoints:
                 print(f"checkpoint e {error * 1e3:+8.2f} mV  code {code:+4d}  e/LSB {error / lsb:+7.2f}")
             print(f"err_lsb = {worst:.4f}")
+            kick, _, (kick_point,) = track_report(os.path.join(folder, "track_kick.txt"),
+                                                 os.path.join(folder, "track_lsb.txt"))
+            print(f"kick e {kick_point[1] * 1e3:+8.2f} mV  code {kick_point[0]:+4d} at the first rise of locked")
+            print(f"kick_err_lsb = {kick:.4f}")
             print(f"track_lsb_mv = {lsb * 1e3:.4f}")
         else:
             print("usage: measure.py dnl|track", file=sys.stderr)

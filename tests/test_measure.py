@@ -100,3 +100,33 @@ def test_command_line_fails_without_its_table(tmp_path):
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode != 0
     assert "dnl_lsb" not in result.stdout
+
+
+def write_track_tables(folder, trace=True):
+    (folder / "track_points.txt").write_text("0.2421 0 0 0 0 1 1 0\n-0.2473 0 1 1 1 0 0 1\n")
+    (folder / "track_lsb.txt").write_text("0.1612 -0.1588\n")
+    (folder / "track_kick.txt").write_text("0.305 1 1 0 1 1 1 0\n")
+    if trace:
+        (folder / "track_trace.txt").write_text("1.5e-05 0.0 0.0 0.0\n1.6e-05 0.037 7.0 1.2\n")
+
+
+def run_track(folder):
+    return subprocess.run([sys.executable, os.path.join(os.path.dirname(measure.__file__), "measure.py"), "track"],
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+
+
+def test_command_line_track_prints_trace_and_figure(tmp_path):
+    write_track_tables(tmp_path)
+    result = run_track(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "trace   16.0 us  e   +37.00 mV  code   +7  locked 1" in result.stdout
+    assert "err_lsb = 0.0800" in result.stdout
+    # code 59 at e = 61 LSB
+    assert "kick_err_lsb = 1.5000" in result.stdout
+
+
+def test_command_line_track_fails_without_its_trace(tmp_path):
+    write_track_tables(tmp_path, trace=False)
+    result = run_track(tmp_path)
+    assert result.returncode != 0
+    assert "err_lsb" not in result.stdout

@@ -1,0 +1,94 @@
+rovtrack tracking run, afe with the control in co-simulation
+.include "$ROOT/spice/afe.spice"
+.include "$ROOT/benches/lib/ctrl.spice"
+.param vref0=0.75 vfb0=0.75 trim_hi=0 trim_lo=0 pd_on=0 lp_on=0
+.include "$ROOT/benches/lib/harness.spice"
+.include "$ROOT/benches/lib/loop.spice"
+.model rovtrack_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rovtrack_ctrl.vvp"]
+
+* ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which more than doubles the
+* timepoints at every clock edge; the bridges and the co-simulation hold no analog state, so it is restored
+.option xtrtol=7
+
+.control
+set num_threads=1
+save dvdd vfb vref code0 code1 code2 code3 code4 code5 code6 locked valid out_hi out_lo
++ xafe.inn_hi xafe.inp_hi xafe.inn_lo xafe.inp_lo xafe.vbu
+
+* TEST-MODE READ OF THE LSB
+* test_code +32 until 7.5 us, then -32 until 14 us; the DAC shift is read at the end of each hold
+alter @vmtest[pwl] = [ 0 1.2 14u 1.2 14.002u 0 ]
+alter @vtc5[pwl] = [ 0 1.2 14u 1.2 14.002u 0 ]
+alter @vtc6[pwl] = [ 0 0 7.5u 0 7.502u 1.2 14u 1.2 14.002u 0 ]
+
+* INPUT STEPS
+* e at the source: 0, then +37, -118, +242, -247 and +3 mV, 15 us each
+* then +305 mV from code 0, a move of about 60 units on both comparators, whose code is read
+* when locked first rises, to show the kick of that move on the unit line
+alter @vstep[pwl] = [ 0 0 15u 0 15.002u 37m 30u 37m 30.002u -118m 45u -118m 45.002u 242m 60u 242m 60.002u -247m 75u -247m 75.002u 3m 90u 3m 90.002u 305m 105u 305m ]
+
+tran 200n 105u
+
+let shift_hi = (v(xafe.inn_hi) - v(vref)) - (v(xafe.inp_hi) - v(vfb))
+let shift_lo = (v(xafe.inn_lo) - v(vref)) - (v(xafe.inp_lo) - v(vfb))
+meas tran hi_p32 avg shift_hi from=6.5u to=7.5u
+meas tran lo_p32 avg shift_lo from=6.5u to=7.5u
+meas tran hi_m32 avg shift_hi from=13u to=14u
+meas tran lo_m32 avg shift_lo from=13u to=14u
+let upper = (hi_p32 + lo_p32) / 2
+let lower = (hi_m32 + lo_m32) / 2
+echo "$&upper $&lower" > track_lsb.txt
+
+* CHECKPOINTS
+* the last instant of each step: e at the pins and the code bits against half of dvdd
+let e_pins = v(vfb) - v(vref)
+let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) - 64*v(code6)) / v(dvdd)
+echo "# e code0 .. code6" > track_points.txt
+foreach tend 29.98u 44.98u 59.98u 74.98u 89.98u
+  meas tran ec find e_pins at=$tend
+  meas tran dv find v(dvdd) at=$tend
+  meas tran c0 find v(code0) at=$tend
+  meas tran c1 find v(code1) at=$tend
+  meas tran c2 find v(code2) at=$tend
+  meas tran c3 find v(code3) at=$tend
+  meas tran c4 find v(code4) at=$tend
+  meas tran c5 find v(code5) at=$tend
+  meas tran c6 find v(code6) at=$tend
+  let b0 = c0 gt 0.5 * dv
+  let b1 = c1 gt 0.5 * dv
+  let b2 = c2 gt 0.5 * dv
+  let b3 = c3 gt 0.5 * dv
+  let b4 = c4 gt 0.5 * dv
+  let b5 = c5 gt 0.5 * dv
+  let b6 = c6 gt 0.5 * dv
+  echo "$&ec $&b0 $&b1 $&b2 $&b3 $&b4 $&b5 $&b6" >> track_points.txt
+end
+
+* UNIT-LINE KICK
+* the code and e at the first rise of locked after the step to +305 mV
+meas tran t_lock when v(locked)=0.6 rise=1 from=90.1u
+let t_read = t_lock + 20n
+meas tran ek find e_pins at=$&t_read
+meas tran dk find v(dvdd) at=$&t_read
+echo "# e code0 .. code6" > track_kick.txt
+set bits = ""
+foreach bit 0 1 2 3 4 5 6
+  meas tran ck find v(code$bit) at=$&t_read
+  let bk = ck gt 0.5 * dk
+  set bits = "$bits $&bk"
+end
+echo "$&ek$bits" >> track_kick.txt
+
+* CODE TRACE
+* one line a microsecond from the first step on, read by the post script
+echo "# time e code locked" > track_trace.txt
+let tnow = 15e-6
+while tnow < 104.5e-6
+  meas tran cc find code at=$&tnow
+  meas tran ee find e_pins at=$&tnow
+  meas tran ll find v(locked) at=$&tnow
+  echo "$&tnow $&ee $&cc $&ll" >> track_trace.txt
+  let tnow = tnow + 1e-6
+end
+.endc
+.end

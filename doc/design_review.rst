@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand (headroom, range, start-up, sequences, CPU time) and reported faults with their failing cases. A second review of the plan later added R1 to R4. Each finding, its fix and the run that covers it are kept below. A result names the run that made it; every result is from schematic simulation unless it says otherwise, and "not run yet" means what it says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - DR1
+     - A clamped common-source stage swings 0.1 to 0.9 V at ff_hot, below the 1.4 V trip of a plain HV inverter, and a skewed inverter draws 1.2 to 2.8 µA at the high clamp.
+     - serious
+     - A current-starved inverter (NMOS input of the clamp stage's finger, 0.2 µA PMOS load) whose trip tracks the clamp centre, then a full-swing inverter and the dvdd output stage.
+     - Comparator bench at tt, ss_cold and ff_hot: trip 80 to 105 mV below the clamp centre at all three (doc/notes/comparator-dr1.md). power_normal, power_lp, resp_normal: see the README table.
+   * - DR2
+     - A 7-cycle blanking puts `valid` at 3.5 µs after pd is released, over the 3 µs limit.
+     - serious
+     - pd keeps the gate lines biased and switches only the comparator branches, pd is synchronous, normal-mode blanking is 4 cycles, and the figure is taken on `valid` with the control in the run.
+     - wake: see the README table.
+   * - DR3
+     - A transient trim search on afe costs about 78 s a run, and the whole CI set 29 to 50 minutes on 8 cores.
+     - serious
+     - The trim and DNL benches are DC only, the track run is 90 µs, faults aim at short benches.
+     - The CI wall time and the slowest bench, in the README.
+   * - DR4
+     - The shared 1 kΩ source moves the edges by (2k+1) x 0.05 mV, so a step to the nominal edge plus 3 mV at code +40 never trips hi.
+     - moderate
+     - Every figure takes e at the pins, and each bench finds its edges by a DC search in the same run.
+     - response and response_lp at codes 0, +40 and -40; track.
+   * - DR5
+     - With a gap between adjacent windows at e = 0 the control toggles between k = -1 and 0 and `locked` never rises.
+     - moderate
+     - The trim search overlaps the windows (hi trimmed from below, lo from above), and a reversal at step 1 holds the lower code with `locked` high.
+     - tests/rtl/tb_step_rule.sv (pytest tests/test_rtl.py) has a gap case; the trim bench searches in that order. The logic bench around the model is not built yet.
+   * - DR6
+     - In lp the wake outlasts a 7-cycle blanking, and pd bits (0, 0) read as "below", so each duty burst moves k down.
+     - moderate
+     - Blanking of 12 cycles in lp, and in pd the bits read (1, 0), which holds.
+     - The pd hold is on afe (out_hi forced to 1 in pd) and in the RTL bench. The duty bursts are not built yet (pending row duty).
+   * - DR7
+     - Leaving lp or test acts on stale bits and doubles the step into an overshoot of 24 LSB.
+     - moderate
+     - A change of lp or test flushes the synchroniser, sets the step to 1 and waits the new mode's blanking.
+     - tests/rtl/tb_step_rule.sv. The logic bench around the model is not built yet.
+   * - DR8
+     - The step stays at 64 after k saturates, which gives a 160 mV false dip and 38 to 40 cycles of convergence.
+     - moderate
+     - A decision that cannot move k sets the step to 1.
+     - tests/rtl/tb_step_rule.sv checks it and the full-span worst of at most 13 decisions.
+   * - DR9
+     - The hi threshold k+1 wraps to -64 at k = +63 in 7 bits, and the control sticks at +63.
+     - moderate
+     - Thresholds are computed in 8 bits.
+     - tests/rtl/tb_step_rule.sv saturates at +63 and drops e to 0.
+   * - DR10
+     - A move of 98 units kicks the shared unit gate line, and the window locks two codes off.
+     - moderate
+     - The unit line is decoupled (29 pF of MIM) and its diode carries 1 µA.
+     - track, with the +242 to -247 mV move. See R1 for the larger move.
+   * - DR11
+     - With vdda up and dvdd at 0 the level shifters settle at random, so pd can be low, the short closed and DAC cells on.
+     - moderate
+     - Every shifter has a keeper that sets its safe state while dvdd is absent.
+     - Power-up runs with vdda ramped and dvdd at 0: 90 of 90 in the safe state (doc/notes/level-shifter.md).
+   * - DR12
+     - The level shifters were sized at the wrong corner.
+     - moderate
+     - Sized at sf, -40 °C, dvdd 1.08 V, vdda 3.6 V with 2x margin.
+     - lshift bench at that crossing: pull-down to latch ratio 3.4 (doc/notes/level-shifter.md).
+   * - DR13
+     - The LSB follows rppd, so the span is only ±292 mV at ff_hot.
+     - moderate
+     - LSB and span stated at every corner.
+     - dnl.lsb_mv (lsb_temp) at every corner.
+   * - DR14
+     - The offset budget left out the NMOS mirror and the search residue.
+     - moderate
+     - Budgets corrected; a larger mirror load if drift needs room.
+     - offset_trimmed, offset_untrimmed.
+   * - DR15
+     - The first unit device needed L near 15 µm, past the model's range.
+     - minor
+     - Unit device W 0.5 µm, L 10 µm.
+     - dnl.
+   * - DR16
+     - The track figure's LSB is 0/0 for a comparator at threshold 0.
+     - minor
+     - The LSB is the mean step from a read of the DACs at +32 and -32 in the same run.
+     - track (test-mode holds at +32 and -32 before tracking).
+   * - DR17
+     - The short switch's resistance puts half of any difference between the tester's sources into the trim.
+     - minor
+     - The trim search drives vref alone with the short closed.
+     - trim.
+   * - R1
+     - A move of 126 net cells (k from -1 to 63) kicks the unit line by far more than the 0.25 LSB budget with about 100 pF, and the +242 to -247 mV test move cancels it, since it starts and ends with nearly equal cell counts.
+     - serious
+     - Open. The charge must be cancelled (dummy gates switched in antiphase) or the line sized for it, and the track run needs a step from code 0 to near +60 with the code checked when `locked` first rises.
+     - Not run yet; listed in signoff/pending (unit_line_kick).
+   * - R2
+     - No bench takes the comparator inputs below 0.75 V. At vref 0.5 V with slow NMOS and fast PMOS the pair has about 0.15 V of VSD.
+     - moderate
+     - The response benches and the held part of the trim figure also run at vref 0.5 V and 1.0 V, with the trim found once at 0.75 V.
+     - response, response_lp, trim.
+   * - R3
+     - Duty mode has no burst length, end condition or idle time, so a reader can take an unfinished search as the result, or the ADC never sleeps.
+     - moderate
+     - Open. The burst ends when the window is caught or after at most a fixed count of at least 13 decisions, with the idle cycles, the step after wake and `valid` and `locked` while idle stated, and checked in the logic bench.
+     - Not built yet; listed in signoff/pending (duty).
+   * - R4
+     - The trim is found in normal mode but also serves lp, where the mirror's offset weighs more at the input, by about 0.8 mV for a 3 sigma part.
+     - moderate
+     - The held offset is measured in normal and lp at each corner, and the worst is taken.
+     - trim.

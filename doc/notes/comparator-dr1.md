@@ -26,4 +26,4 @@ The vdda current includes the bias block and the 1 µA bench current.
 
 ## Failure met: false 1 at wake
 
-At ss_cold the bit shows a false 1 of about 50 ns after pd is released with the input 3 mV below the trip (wake_glitch_v 1.19 V, t_wake_lo_ns 49.7 in the same run). The tail charges the small n1 ahead of the mirror gates, and at ss_cold the load on n2 restarts first. The control does not sample the bits until 4 cycles after the release, so the glitch is hidden from `valid`. The common-source load switch was moved from the drain side to the source side, because on the drain side the charge held on its source kicked n2 high at every wake and gave a false 1 at every corner.
+At ss_cold the bit shows a false 1 of about 50 ns after pd is released with the input 3 mV below the trip (wake_glitch_v 1.19 V, t_wake_lo_ns 49.7 in the same run). The tail charges the small n1 ahead of the mirror gates, and at ss_cold the load on n2 restarts first. The control does not sample the bits until 4 cycles after the release, so the glitch is hidden from `valid`. The common-source load switch was moved from the drain side to the source side, because on the drain side the charge held on its source kicked n2 high at every wake and gave a false 1.
