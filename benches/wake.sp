@@ -1,0 +1,187 @@
+rovtrack wake from power-down, normal mode, afe with the control in co-simulation
+.include "$ROOT/spice/afe.spice"
+.include "$ROOT/benches/lib/ctrl.spice"
+.param vref0=0.75 vfb0=0.75 trim_hi=0 trim_lo=0 pd_on=0 lp_on=0
+.include "$ROOT/benches/lib/harness.spice"
+.include "$ROOT/benches/lib/loop.spice"
+.model rovtrack_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rovtrack_ctrl.vvp"]
+
+* ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which more than doubles the
+* timepoints at every clock edge; the bridges and the co-simulation hold no analog state, so it is restored
+.option xtrtol=7
+
+* PROBES
+bpin epin 0 v=v(vfb)-v(vref)
+bhalf half 0 v=v(dvdd)/2
+bstep estep 0 v=v(sfb)-v(sfb0)
+
+.control
+set num_threads=1
+save dvdd epin half estep mpd out_hi out_lo valid locked bit_hi bit_lo
++ code0 code1 code2 code3 code4 code5 code6 xafe.chi
+
+* TIMING
+* Clock rising edges fall on multiples of 500 ns. pd is released 10 ns after a rising edge, as a
+* flop on the same clock would drive it; a release later in the cycle reads shorter. A case that
+* has no valid with the right bits within its window reads as the window, which is over the limit.
+set t_search = 4.55e-6
+set t_wake_inside = 9.51e-6
+set t_wake_above = 14.51e-6
+set t_end = 17.6e-6
+set window = 3.05e-6
+set overdrive = 3e-3
+let dv = @vvdvdd[dc]
+set dv = "$&dv"
+
+* MODE PINS
+* test mode with test_code 0 holds the DACs at code 0 and stops tracking during the edge search
+alter @vmtest[pwl] = [ 0 $dv 5.05u $dv 5.052u 0 ]
+alter @vmpd[pwl] = [ 0 0 7.55u 0 7.552u $dv 9.51u $dv 9.512u 0 12.6u 0 12.602u $dv 14.51u $dv 14.512u 0 ]
+
+* EDGE SEARCH
+* A DC sweep cannot be used here, because the co-simulation refuses to run again after it
+* ("This VVP simulation has already run"). e is ramped up and back down at code 0 instead, and each
+* edge is the mean of its two crossings, which cancels the comparator's lag on the ramp.
+alter @vstep[pwl] = [ 0 -4m 0.5u -4m 2.5u 10m 4.5u -4m ]
+stop when time > $t_search
+tran 200n $t_end
+
+let e_hi_up = 1
+let e_hi_dn = 1
+let e_lo_up = 1
+let e_lo_dn = 1
+let s_hi_up = 1
+let s_hi_dn = 1
+let s_lo_up = 1
+let s_lo_dn = 1
+meas tran e_hi_up find v(epin) when v(out_hi)=v(half) rise=1 from=0.5u to=2.5u
+meas tran s_hi_up find v(estep) when v(out_hi)=v(half) rise=1 from=0.5u to=2.5u
+meas tran e_lo_up find v(epin) when v(out_lo)=v(half) rise=1 from=0.5u to=2.5u
+meas tran s_lo_up find v(estep) when v(out_lo)=v(half) rise=1 from=0.5u to=2.5u
+meas tran e_hi_dn find v(epin) when v(out_hi)=v(half) fall=1 from=2.5u to=4.5u
+meas tran s_hi_dn find v(estep) when v(out_hi)=v(half) fall=1 from=2.5u to=4.5u
+meas tran e_lo_dn find v(epin) when v(out_lo)=v(half) fall=1 from=2.5u to=4.5u
+meas tran s_lo_dn find v(estep) when v(out_lo)=v(half) fall=1 from=2.5u to=4.5u
+
+let found = (e_hi_up lt 0.5) and (e_hi_dn lt 0.5) and (e_lo_up lt 0.5) and (e_lo_dn lt 0.5)
+let found = found and (s_hi_up lt 0.5) and (s_hi_dn lt 0.5) and (s_lo_up lt 0.5) and (s_lo_dn lt 0.5)
+if found
+  let edge_hi = (e_hi_up + e_hi_dn)/2
+  let edge_lo = (e_lo_up + e_lo_dn)/2
+  let lag_hi = (e_hi_up - e_hi_dn)/2
+  let lag_lo = (e_lo_up - e_lo_dn)/2
+  let step_centre = (s_hi_up + s_hi_dn + s_lo_up + s_lo_dn)/4
+  let step_above = (s_hi_up + s_hi_dn)/2 + $overdrive
+  set edge_hi = "$&edge_hi"
+  set edge_lo = "$&edge_lo"
+  let edge_hi_mv = edge_hi*1e3
+  let edge_lo_mv = edge_lo*1e3
+  let lag_hi_mv = lag_hi*1e3
+  let lag_lo_mv = lag_lo*1e3
+  echo "edge_hi_mv = $&edge_hi_mv"
+  echo "edge_lo_mv = $&edge_lo_mv"
+  echo "lag_hi_mv = $&lag_hi_mv"
+  echo "lag_lo_mv = $&lag_lo_mv"
+
+  * WAKE SEQUENCE
+  * e goes to the found centre, tracking resumes at code 0, then pd is released twice: with e
+  * at the centre, and with e moved during pd to 3 mV above the found hi edge
+  alter @vstep[pwl] = [ 0 -4m 0.5u -4m 2.5u 10m 4.5u -4m 4.7u -4m 4.8u $&step_centre 13u $&step_centre 13.1u $&step_above ]
+  delete all
+  resume
+
+  set worst = 0
+  foreach n 1 2
+    if $n = 1
+      set case = inside
+      set t_rel = $t_wake_inside
+      set want_hi = 0
+    else
+      set case = above
+      set t_rel = $t_wake_above
+      set want_hi = 1
+    end
+    set want_lo = 1
+
+    * PIN EDGE AND VALID
+    * valid must be low when pd is released, and a valid that never rises leaves tv at 0
+    let t0 = 0
+    let tv = 0
+    let t_from = $t_rel - 0.1e-6
+    let t_to = $t_rel + 0.1e-6
+    meas tran t0 when v(mpd)=v(half) fall=1 from=$&t_from to=$&t_to
+    meas tran v_at_release find v(valid) at=$&t0
+    meas tran e_case find v(epin) at=$&t0
+    meas tran tv when v(valid)=v(half) rise=1 from=$&t0
+    set t0 = "$&t0"
+    set tv = "$&tv"
+    let e_case_mv = e_case*1e3
+    echo "e_{$case}_mv = $&e_case_mv"
+    if $want_hi = 1
+      let overdrive_mv = (e_case - $edge_hi)*1e3
+      echo "overdrive_mv = $&overdrive_mv"
+    end
+
+    * BITS AND CODE WHEN VALID RISES
+    * code is read just before the rising edge that raises valid, which also moves it in the above case
+    let t_bits = $tv + 2e-9
+    let t_code = $tv - 20e-9
+    meas tran b_hi find v(bit_hi) at=$&t_bits
+    meas tran b_lo find v(bit_lo) at=$&t_bits
+    meas tran dvv find v(dvdd) at=$&t_code
+    let code = 0
+    foreach bit 0 1 2 3 4 5 6
+      meas tran cb find v(code$bit) at=$&t_code
+      let code = code + (cb gt 0.5*dvv)
+    end
+    let t_limit = $t0 + $window
+    let ok = ($tv gt $t0) and ($tv lt t_limit) and (v_at_release lt 0.5*dvv) and (code eq 0)
+    let ok = ok and ((b_hi gt 0.5*dvv) eq $want_hi) and ((b_lo gt 0.5*dvv) eq $want_lo)
+
+    * SETTLING OF THE BITS
+    * the last sample between the pd edge and valid where a bit differs from its final value
+    let in_window = (time ge $t0) and (time le $tv)
+    let wrong_hi = in_window and ((v(bit_hi) gt v(half)) ne $want_hi)
+    let wrong_lo = in_window and ((v(bit_lo) gt v(half)) ne $want_lo)
+    let t_last = vecmax(wrong_hi*time)
+    let t_last_lo = vecmax(wrong_lo*time)
+    if t_last_lo gt t_last
+      let t_last = t_last_lo
+    end
+    if t_last lt $tv
+      let t_last = $tv
+    end
+
+    * ANALOG WAKE
+    * the comparator outputs at the last sample where they differ from their final values
+    let wrong_chi = in_window and ((v(xafe.chi) gt v(half)) ne $want_hi)
+    let wrong_out_lo = in_window and ((v(out_lo) gt v(half)) ne $want_lo)
+    let t_analog = vecmax(wrong_chi*time)
+    let t_analog_lo = vecmax(wrong_out_lo*time)
+    if t_analog_lo gt t_analog
+      let t_analog = t_analog_lo
+    end
+    let analog_ns = (t_analog - $t0)*1e9
+    if t_analog lt $t0
+      let analog_ns = 0
+    end
+    echo "t_analog_{$case}_ns = $&analog_ns"
+
+    let t_case = $window*1e9
+    if ok
+      let t_case = (t_last - $t0)*1e9
+    else
+      echo "wake: $case case has no valid with the right bits at code 0 within the window"
+    end
+    echo "t_{$case}_ns = $&t_case"
+    if t_case gt $worst
+      set worst = "$&t_case"
+    end
+  end
+
+  echo "t_ns = $worst"
+else
+  echo "wake: the edge search at code 0 found no crossing of out_hi or out_lo"
+end
+.endc
+.end

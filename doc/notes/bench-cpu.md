@@ -9,6 +9,7 @@ Most benches of afe run over the CPU budgets planned for them, because every `op
 | response_lp | 5 min | 5.3 min at tt, 6.8 min at ss_cold, 2.4 min at ff_hot | schematic runs, `--samples 0` |
 | trim | 30 s | 55 s to 165 s, about 85 s a sample at tt | schematic runs |
 | dnl | 60 s | 5.5 min | dnl-convergence.md |
+| wake | 1 min | 1.3 min at tt, 3.9 min at ss_cold, 1.6 min at ff_hot | schematic runs, `--samples 0` |
 
 ## Trim search
 
