@@ -16,22 +16,22 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A clamped common-source stage swings 0.1 to 0.9 V at ff_hot, below the 1.4 V trip of a plain HV inverter, and a skewed inverter draws 1.2 to 2.8 µA at the high clamp.
      - serious
      - A current-starved inverter (NMOS input of the clamp stage's finger, 0.2 µA PMOS load) whose trip tracks the clamp centre, then a full-swing inverter and the dvdd output stage.
-     - Comparator bench at tt, ss_cold and ff_hot: trip 80 to 105 mV below the clamp centre at all three (doc/notes/comparator-dr1.md). power_normal, power_lp, resp_normal: see the README table.
+     - Comparator bench at tt, ss_cold and ff_hot: trip 80 to 105 mV below the clamp centre at all three (doc/notes/comparator-dr1.md). power bench at tt: 42.7 µW normal, 14.6 µW lp. response bench: at most 80 ns over the three corners (schematic).
    * - DR2
      - A 7-cycle blanking puts `valid` at 3.5 µs after pd is released, over the 3 µs limit.
      - serious
      - pd keeps the gate lines biased and switches only the comparator branches, pd is synchronous, normal-mode blanking is 4 cycles, and the figure is taken on `valid` with the control in the run.
-     - wake: see the README table.
+     - wake bench with the control: 1990 ns at tt with pd released 10 ns after a clock edge. The comparators settle 80 to 130 ns after the pd edge at the three corners; the 4-cycle blanking sets the figure.
    * - DR3
      - A transient trim search on afe costs about 78 s a run, and the whole CI set 29 to 50 minutes on 8 cores.
      - serious
-     - The trim and DNL benches are DC only, the track run is 90 µs, faults aim at short benches.
+     - The trim and DNL benches are DC only, the track run is 105 µs, faults aim at short benches.
      - The CI wall time and the slowest bench, in the README.
    * - DR4
      - The shared 1 kΩ source moves the edges by (2k+1) x 0.05 mV, so a step to the nominal edge plus 3 mV at code +40 never trips hi.
      - moderate
      - Every figure takes e at the pins, and each bench finds its edges by a DC search in the same run.
-     - response and response_lp at codes 0, +40 and -40; track.
+     - response and response_lp find both edges of codes 0, +40 and -40 by DC sweeps; at +40 the hi edge sat at 209.7 mV at tt against 205 mV nominal. track reads e at the pins. The wake bench cannot run a DC analysis before its transient (the co-simulation refuses a second start), so it finds the edges from a slow ramp up and down in test mode, each edge the mean of its two crossings.
    * - DR5
      - With a gap between adjacent windows at e = 0 the control toggles between k = -1 and 0 and `locked` never rises.
      - moderate
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A move of 98 units kicks the shared unit gate line, and the window locks two codes off.
      - moderate
      - The unit line is decoupled (29 pF of MIM) and its diode carries 1 µA.
-     - track, with the +242 to -247 mV move. See R1 for the larger move.
+     - track, with the +242 to -247 mV move: err_lsb 0.43, 0.34 and 0.20 at tt, ss_cold and ff_hot. See R1 for the larger move.
    * - DR11
      - With vdda up and dvdd at 0 the level shifters settle at random, so pd can be low, the short closed and DAC cells on.
      - moderate
@@ -76,37 +76,37 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The LSB follows rppd, so the span is only ±292 mV at ff_hot.
      - moderate
      - LSB and span stated at every corner.
-     - dnl.lsb_mv (lsb_temp) at every corner.
+     - dnl.lsb_mv (lsb_temp): 5.107, 5.544 and 4.687 mV at tt, ss_cold and ff_hot (no mismatch).
    * - DR14
      - The offset budget left out the NMOS mirror and the search residue.
      - moderate
      - Budgets corrected; a larger mirror load if drift needs room.
-     - offset_trimmed, offset_untrimmed.
+     - trim bench, 30 mismatch samples a corner: trimmed worst 1.30, 1.25 and 1.35 mV at tt, ss_cold and ff_hot; untrimmed up to 4.88, 4.65 and 5.07 mV.
    * - DR15
      - The first unit device needed L near 15 µm, past the model's range.
      - minor
      - Unit device W 0.5 µm, L 10 µm.
-     - dnl.
+     - dnl: 0.18 LSB on two tt mismatch samples.
    * - DR16
      - The track figure's LSB is 0/0 for a comparator at threshold 0.
      - minor
      - The LSB is the mean step from a read of the DACs at +32 and -32 in the same run.
-     - track (test-mode holds at +32 and -32 before tracking).
+     - track: test-mode holds at +32 and -32 before tracking read 5.127 mV at tt.
    * - DR17
      - The short switch's resistance puts half of any difference between the tester's sources into the trim.
      - minor
      - The trim search drives vref alone with the short closed.
-     - trim.
+     - trim: the search closes the short and opens the vfb path, and met the limit on every sample (see DR14).
    * - R1
      - A move of 126 net cells (k from -1 to 63) kicks the unit line by far more than the 0.25 LSB budget with about 100 pF, and the +242 to -247 mV test move cancels it, since it starts and ends with nearly equal cell counts.
      - serious
      - Open. The charge must be cancelled (dummy gates switched in antiphase) or the line sized for it, and the track run needs a step from code 0 to near +60 with the code checked when `locked` first rises.
-     - Not run yet; listed in signoff/pending (unit_line_kick).
+     - track, step from code 0 to +305 mV: `locked` first rose at code 57 with e at 58.3 LSB at tt, and at 62 with e at 63.4 LSB at ff_hot, one code low, before the code settled. Listed in signoff/pending (unit_line_kick); the own row unit_kick keeps the figure.
    * - R2
      - No bench takes the comparator inputs below 0.75 V. At vref 0.5 V with slow NMOS and fast PMOS the pair has about 0.15 V of VSD.
      - moderate
      - The response benches and the held part of the trim figure also run at vref 0.5 V and 1.0 V, with the trim found once at 0.75 V.
-     - response, response_lp, trim.
+     - response and response_lp at code 0 at vref 0.5 V and 1.0 V: within 3 ns of the figures at 0.75 V at every corner. trim: the held offset at vref 0.5 and 1.0 V met the limit on all samples. The crossings, including sf at vref 0.5 V, are not run yet.
    * - R3
      - Duty mode has no burst length, end condition or idle time, so a reader can take an unfinished search as the result, or the ADC never sleeps.
      - moderate
@@ -116,4 +116,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The trim is found in normal mode but also serves lp, where the mirror's offset weighs more at the input, by about 0.8 mV for a 3 sigma part.
      - moderate
      - The held offset is measured in normal and lp at each corner, and the worst is taken.
-     - trim.
+     - trim: lp sets the worst held offset in most samples (1.25 mV against 0.75 mV normal at ss_cold), within the limit.
