@@ -11,7 +11,8 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 track: all
-	$(SIGNOFF) sim signoff/rovtrack.toml track --corner tt
+	$(SIGNOFF) sim signoff/rovtrack.toml track --corner tt --samples 0 --out build/track
+	grep -h -E '^(trace|checkpoint|kick|err_lsb|track_lsb_mv)' build/track/spec/track/tt/post.log
 
 signoff: all
 	$(SIGNOFF) run signoff/rovtrack.toml
