@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A 7-cycle blanking puts `valid` at 3.5 µs after pd is released, over the 3 µs limit.
      - serious
      - pd keeps the gate lines biased and switches only the comparator branches, pd is synchronous, normal-mode blanking is 4 cycles, and the figure is taken on `valid` with the control in the run.
-     - wake bench with the control: 1990 ns at tt with pd released 10 ns after a clock edge. The comparators settle 80 to 130 ns after the pd edge at the three corners; the 4-cycle blanking sets the figure.
+     - wake bench with the control: 1990 ns at tt, ss_cold and ff_hot with pd released 10 ns after a clock edge. The comparators settle 80 to 130 ns after the pd edge at the three corners; the 4-cycle blanking sets the figure.
    * - DR3
      - A transient trim search on afe costs about 78 s a run, and the whole CI set 29 to 50 minutes on 8 cores.
      - serious
      - The trim and DNL benches are DC only, the track run is 105 µs, faults aim at short benches.
-     - The CI wall time and the slowest bench, in the README.
+     - Not met as planned. The clean-clone CI run took 59.5 minutes (441 CPU minutes on 8 cores); the slowest run was track at ss_cold, about 19 minutes. The dnl, trim, response and wake benches run over their CPU budgets (doc/notes/bench-cpu.md), listed as bench_cpu in signoff/pending.
    * - DR4
      - The shared 1 kΩ source moves the edges by (2k+1) x 0.05 mV, so a step to the nominal edge plus 3 mV at code +40 never trips hi.
      - moderate
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The first unit device needed L near 15 µm, past the model's range.
      - minor
      - Unit device W 0.5 µm, L 10 µm.
-     - dnl: 0.18 LSB on two tt mismatch samples.
+     - dnl: worst 0.23 LSB over 30 mismatch samples at tt (clean-clone CI run).
    * - DR16
      - The track figure's LSB is 0/0 for a comparator at threshold 0.
      - minor
