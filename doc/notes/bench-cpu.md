@@ -18,3 +18,7 @@ The trim search first swept the trim code with one `.dc`. Each step that flips l
 ## Response
 
 With nine codes (0, +40 and -40 at each of vref 0.5, 0.75 and 1.0 V) a normal-mode run took 300 s at tt and about 770 s at ss_cold by estimate. The decks now take vref 0.5 V and 1.0 V at code 0 only, five codes in all.
+
+## Attempts
+
+These are CPU budgets of the plan, not locked limits, and every row they serve is met. dnl had three recorded attempts (a `.dc` sweep, an `op` a code, the `.dc` sweep with rshunt and KLU). trim had two (a `.dc` over the trim code, the `op` bisection), track one (xtrtol and a longer step, track-timepoints.md), and response one (fewer codes at the outer vrefs). wake has had none.
