@@ -49,27 +49,18 @@ xltl4 vdda dvdd vss tl4 tl4_a tl4b_a lshift
 * BIAS
 xbias vdda vss ibias lp_a lpb_a vbp vbu vbc bias
 
-* INPUT STRINGS
-* F strings hang from vfb, R strings from vref, the comparator at the far end
-xshf vfb inp_hi hf10 hf20 hf40 hf80 vss string
-xshr vref inn_hi hr10 hr20 hr40 hr80 vss string
-xslf vfb inp_lo lf10 lf20 lf40 lf80 vss string
-xslr vref inn_lo lr10 lr20 lr40 lr80 vss string
-
 * WINDOW DACS
-xdhr vdda inn_hi vbu vbc hr0b_a hr1b_a hr2b_a hr3b_a hr4b_a hr5b_a hr6b_a idac
-xdhf vdda inp_hi vbu vbc hf0b_a hf1b_a hf2b_a hf3b_a hf4b_a hf5b_a hf6b_a idac
-xdlr vdda inn_lo vbu vbc lr0b_a lr1b_a lr2b_a lr3b_a lr4b_a lr5b_a lr6b_a idac
-xdlf vdda inp_lo vbu vbc lf0b_a lf1b_a lf2b_a lf3b_a lf4b_a lf5b_a lf6b_a idac
+xdhr vdda inn_hi vbu vbc hr0_a hr1_a hr2_a hr3_a hr4_a hr5_a hr6_a hr0b_a hr1b_a hr2b_a hr3b_a hr4b_a hr5b_a hr6b_a idac
+xdhf vdda inp_hi vbu vbc hf0_a hf1_a hf2_a hf3_a hf4_a hf5_a hf6_a hf0b_a hf1b_a hf2b_a hf3b_a hf4b_a hf5b_a hf6b_a idac
+xdlr vdda inn_lo vbu vbc lr0_a lr1_a lr2_a lr3_a lr4_a lr5_a lr6_a lr0b_a lr1b_a lr2b_a lr3b_a lr4b_a lr5b_a lr6b_a idac
+xdlf vdda inp_lo vbu vbc lf0_a lf1_a lf2_a lf3_a lf4_a lf5_a lf6_a lf0b_a lf1b_a lf2b_a lf3b_a lf4b_a lf5b_a lf6b_a idac
 
-* TRIMS
-* bit 4 clear steers to string R, set to string F
-xthi vdda vbu vbc th0b_a th1b_a th2b_a th3b_a th4_a th4b_a hr10 hr20 hr40 hr80 hf10 hf20 hf40 hf80 trim
-xtlo vdda vbu vbc tl0b_a tl1b_a tl2b_a tl3b_a tl4_a tl4b_a lr10 lr20 lr40 lr80 lf10 lf20 lf40 lf80 trim
-
-* COMPARATORS
-xchi vdda dvdd vss inp_hi inn_hi chi pd_a pdb_a vbp cmp
-xclo vdda dvdd vss inp_lo inn_lo out_lo pd_a pdb_a vbp cmp
+* COMPARATOR CORES
+* trim bit 4 picks the string: clear steers to R, set to F
+xchi vdda dvdd vss vfb vref inp_hi inn_hi chi pd_a pdb_a vbp vbu vbc th0_a th1_a th2_a th3_a
++ th0b_a th1b_a th2b_a th3b_a th4_a th4b_a cmp_core
+xclo vdda dvdd vss vfb vref inp_lo inn_lo out_lo pd_a pdb_a vbp vbu vbc tl0_a tl1_a tl2_a tl3_a
++ tl0b_a tl1b_a tl2b_a tl3b_a tl4_a tl4b_a cmp_core
 
 * PD HOLD ON THE HI OUTPUT
 * cmp reads 0 in pd, and hi must read 1 so that pd decodes as hold
