@@ -105,6 +105,102 @@ def trace_report(path):
     return lines
 
 
+# DECISIONS AND LOCK
+CLOCK_PERIOD = 500e-9
+LOCK_LIMIT_LSB = 0.25
+
+
+def edge_table(path):
+    """Rows of one rising clock edge each: time (s), e (volts), signed code, locked (0 or 1).
+
+    The edges must follow each other by one clock period, because the decision edges are
+    told apart from the sample edges by their place in the table.
+    """
+    edges = []
+    for time, error, code, locked in read_table(path, 4):
+        if code != round(code) or not -64 <= code <= 63:
+            raise MeasureError(f"{path}: code {code} at {time} s is not a 7-bit signed integer")
+        if locked not in (0.0, 1.0):
+            raise MeasureError(f"{path}: locked {locked} at {time} s is not 0 or 1")
+        edges.append((time, error, int(code), int(locked)))
+    if len(edges) < 3:
+        raise MeasureError(f"{path}: {len(edges)} edges, too few for a decision")
+    for (first, *_), (second, *_) in zip(edges, edges[1:]):
+        if abs(second - first - CLOCK_PERIOD) > 0.01 * CLOCK_PERIOD:
+            raise MeasureError(f"{path}: edges at {first} and {second} s are not one clock period apart")
+    return edges
+
+
+def decision_rows(edges):
+    """Indices of the decision edges that have a sample edge before them.
+
+    The control decides on every second edge, and only a decision changes the code, so the
+    first code change gives the parity. Every later change of code or locked must keep it.
+    """
+    changes = [index for index in range(1, len(edges))
+               if edges[index][2:] != edges[index - 1][2:]]
+    first = next((index for index in changes if edges[index][2] != edges[index - 1][2]), None)
+    if first is None:
+        raise MeasureError("the code never changes, so no decision edge is known")
+    parity = first % 2
+    for index in changes:
+        if index % 2 != parity:
+            raise MeasureError(f"code or locked changes at {edges[index][0]} s, between decision edges")
+    return [index for index in range(1, len(edges)) if index % 2 == parity]
+
+
+def kick_code_diff(edges, steps):
+    """Worst |code at the first rise of locked - code settled at the end| over the input steps.
+
+    Returns the figure and one (start, end, rise time, rise code, settled code) per step.
+    """
+    if not steps:
+        raise MeasureError("no input step")
+    decisions = decision_rows(edges)
+    results = []
+    for start, end in steps:
+        if end <= start:
+            raise MeasureError(f"the step from {start} s ends at {end} s")
+        inside = [index for index, edge in enumerate(edges) if start < edge[0] < end]
+        if not inside or edges[0][0] > start or edges[inside[-1]][0] < end - 1.01 * CLOCK_PERIOD:
+            raise MeasureError(f"the edge table does not cover the step from {start} to {end} s")
+        rise = next((index for index in decisions if start < edges[index][0] < end
+                     and edges[index][3] == 1 and edges[index - 1][3] == 0), None)
+        if rise is None:
+            raise MeasureError(f"locked never rises in the step from {start} to {end} s")
+        results.append((start, end, edges[rise][0], edges[rise][2], edges[inside[-1]][2]))
+    worst = max(abs(rise_code - settled) for *_, rise_code, settled in results)
+    return worst, results
+
+
+def window_distance(position, code):
+    """LSB by which e/LSB lies outside the window [code, code + 1], 0 inside."""
+    if position < code:
+        return code - position
+    if position > code + 1:
+        return position - code - 1
+    return 0.0
+
+
+def lock_excess(edges, lsb):
+    """Worst window distance of e at the sample edge over every decision that leaves locked high.
+
+    Every decision edge of the table counts. Returns the figure and one (time, code, e/LSB,
+    distance) per judged decision.
+    """
+    if lsb <= 0:
+        raise MeasureError("the LSB must be positive")
+    judged = []
+    for index in decision_rows(edges):
+        time, _, code, locked = edges[index]
+        if locked:
+            position = edges[index - 1][1] / lsb
+            judged.append((time, code, position, window_distance(position, code)))
+    if not judged:
+        raise MeasureError("no decision leaves locked high")
+    return max(distance for *_, distance in judged), judged
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -115,15 +211,31 @@ def main(argv):
         elif argv[1:] == ["track"]:
             worst, lsb, checkpoints = track_report(os.path.join(folder, "track_points.txt"),
                                                    os.path.join(folder, "track_lsb.txt"))
-            for line in trace_report(os.path.join(folder, "track_trace.txt")):
+            trace = trace_report(os.path.join(folder, "track_trace.txt"))
+            kick, _, (kick_point,) = track_report(os.path.join(folder, "track_kick.txt"),
+                                                 os.path.join(folder, "track_lsb.txt"))
+            edges = edge_table(os.path.join(folder, "track_edges.txt"))
+            steps = read_table(os.path.join(folder, "track_steps.txt"), 2)
+            code_diff, step_results = kick_code_diff(edges, steps)
+            excess, judged = lock_excess(edges, lsb)
+
+            for line in trace:
                 print(line)
             for code, error in checkpoints:
                 print(f"checkpoint e {error * 1e3:+8.2f} mV  code {code:+4d}  e/LSB {error / lsb:+7.2f}")
             print(f"err_lsb = {worst:.4f}")
-            kick, _, (kick_point,) = track_report(os.path.join(folder, "track_kick.txt"),
-                                                 os.path.join(folder, "track_lsb.txt"))
             print(f"kick e {kick_point[1] * 1e3:+8.2f} mV  code {kick_point[0]:+4d} at the first rise of locked")
             print(f"kick_err_lsb = {kick:.4f}")
+            for start, end, rise_time, rise_code, settled in step_results:
+                verdict = "" if rise_code == settled else "  MISS"
+                print(f"kick step {start * 1e6:.2f} to {end * 1e6:.2f} us: locked rises at {rise_time * 1e6:.2f} us"
+                      f" on code {rise_code:+d}, settled {settled:+d}{verdict}")
+            for time, code, position, distance in judged:
+                if distance > LOCK_LIMIT_LSB:
+                    print(f"lock {time * 1e6:.2f} us: code {code:+d} with e/LSB {position:+.2f} at the sample,"
+                          f" {distance:.2f} LSB outside")
+            print(f"kick_code_diff = {code_diff}")
+            print(f"lock_excess_lsb = {excess:.4f}")
             print(f"track_lsb_mv = {lsb * 1e3:.4f}")
         else:
             print("usage: measure.py dnl|track", file=sys.stderr)

@@ -119,6 +119,7 @@ module rovtrack_ctrl (
   logic [2:0] step_log;  // log2 of the last step taken
   logic [1:0] last_move;
   logic       halving;
+  logic       reversed;  // the last decision was a reversal at step 1
 
   logic       fire;
   logic [1:0] move;
@@ -127,13 +128,19 @@ module rovtrack_ctrl (
   logic signed [7:0] target;
   logic signed [6:0] k_moved;
   logic       clamped;
-  logic       straddle;
+  logic       reversal;
+  logic       gap;
 
   assign fire = bit_hi == bit_lo;
   assign move = bit_hi ? UP : DOWN;
 
-  // A reversal at step one means e sits in a gap between two adjacent windows.
-  assign straddle = last_move != REST && move != last_move && step_log == 3'd0;
+  // GAP RULE
+  // A lone reversal at step 1 is also what an input step gives when it lands
+  // between a sample and its decision, so a gap needs two in a row. Back-to-back
+  // reversals at step 1 always swap k between the same two codes, so one flag
+  // is enough to remember the first.
+  assign reversal = last_move != REST && move != last_move && step_log == 3'd0;
+  assign gap      = reversal && reversed;
 
   always_comb begin
     next_halving = halving;
@@ -160,24 +167,28 @@ module rovtrack_ctrl (
       step_log  <= 3'd0;
       last_move <= REST;
       halving   <= 1'b0;
+      reversed  <= 1'b0;
       locked    <= 1'b0;
     end else if (pd || mode_change || test) begin
       step_log  <= 3'd0;
       last_move <= REST;
       halving   <= 1'b0;
+      reversed  <= 1'b0;
       locked    <= 1'b0;
     end else if (decide) begin
       if (!fire || clamped) begin
         step_log  <= 3'd0;
         last_move <= REST;
         halving   <= 1'b0;
+        reversed  <= 1'b0;
         locked    <= !fire && !bit_hi;
       end else begin
         k         <= k_moved;
         step_log  <= next_step_log;
         last_move <= move;
         halving   <= next_halving;
-        locked    <= straddle;
+        reversed  <= reversal;
+        locked    <= gap;
       end
     end
 
@@ -187,7 +198,7 @@ module rovtrack_ctrl (
     else if (test) code <= test_code;
     else if (pd || mode_change) code <= k;
     else if (decide && fire && !clamped) begin
-      if (straddle) code <= move == UP ? k : k_moved;
+      if (gap) code <= move == UP ? k : k_moved;
       else code <= k_moved;
     end else if (decide) code <= k;
 

@@ -82,6 +82,69 @@ module tb_step_rule;
     end
   end
 
+  // GAP RULE MONITOR
+  // k is read from the lo threshold after every decision. A move of one code that
+  // undoes a move of one code at the decision before is a reversal at step 1, and
+  // two in a row confirm a gap: locked high and code on the lower of the two codes.
+  // Any other move leaves locked low and code on k. Outside a confirmed gap, locked
+  // may only be high with e at the sample edge inside the window widened by 0.25 LSB.
+  real  e_edge = 0.0;             // e at the last rising edge
+  int   k_last = 0;               // k after the last decision
+  int   move_last = 0;            // 0 after a hold, a clamp or a restart
+  int   reversal_run = 0;         // reversals at step 1 in a row, up to the last decision
+  logic gap_confirmed = 1'b0;     // the last decision confirmed a gap
+
+  always @(posedge clk) begin : gap_rule
+    logic decision, restart, reversal;
+    int   k_now, move_now, lower;
+    real  e_sample;
+
+    e_sample = e_edge;
+    e_edge   = e;
+    decision = dut.reset_n && dut.decide && !test;
+    restart  = !dut.reset_n || pd || test || dut.mode_change;
+    // Half a step ahead of the cases, which read reversal_run 1 ns after the edge.
+    #0.5;
+    if (decision) begin
+      k_now    = t_lo;
+      move_now = k_now - k_last;
+      reversal = (move_now == 1 || move_now == -1) && move_now == -move_last;
+      reversal_run  = reversal ? reversal_run + 1 : 0;
+      gap_confirmed = reversal_run >= 2;
+      lower = k_now < k_last ? k_now : k_last;
+      if (move_now != 0) begin
+        check(locked == gap_confirmed,
+              $sformatf("locked %0b after a move %0d to %0d, %0d reversals at step 1 in a row",
+                        locked, k_last, k_now, reversal_run));
+        check(k_of(code) == (gap_confirmed ? lower : k_now),
+              $sformatf("code %0d after a move %0d to %0d", k_of(code), k_last, k_now));
+      end
+      if (locked && !gap_confirmed)
+        check(e_sample >= k_of(code) - 0.25 && e_sample <= k_of(code) + 1.25,
+              $sformatf("locked on code %0d with e %.2f at the sample", k_of(code), e_sample));
+      move_last = move_now;
+      k_last    = k_now;
+    end else begin
+      if (restart) begin
+        move_last     = 0;
+        reversal_run  = 0;
+        gap_confirmed = 1'b0;
+      end
+      if (!test) k_last = t_lo;
+    end
+  end
+
+  // LOCK DISTANCE
+  // Checked on every edge while enabled: locked high needs e within 1 LSB of the window.
+  logic watch_lock = 1'b0;
+
+  always @(posedge clk) begin
+    #1;
+    if (watch_lock && locked)
+      check(e >= k_of(code) - 1.0 && e <= k_of(code) + 2.0,
+            $sformatf("locked on code %0d with e at %.2f", k_of(code), e));
+  end
+
   // A decision is a rising edge with the control's decide term high.
   task automatic next_decision;
     do @(posedge clk); while (!dut.decide);
@@ -104,15 +167,69 @@ module tb_step_rule;
     end
   endtask
 
-  task automatic settle(input int limit, output int taken);
+  // Returns the number of decisions until locked is high on the window, or -1.
+  task automatic settle(input int window, input int limit, output int taken);
     taken = -1;
     for (int n = 1; n <= limit; n++) begin
       next_decision();
-      if (locked) begin
+      if (locked && k_of(code) == window) begin
         taken = n;
         break;
       end
     end
+  endtask
+
+  int stale_worst = 0;  // decisions from a stale step to the first lock
+
+  // Locks on `window` with e near the edge that e is about to leave, moves e just
+  // across that edge before a sample, and steps e by `jump` LSB after that sample,
+  // so the next decision acts on bits from before the step.
+  task automatic stale_step(input int window, input real jump);
+    int   target, taken, first_code, k_before;
+    logic rose;
+
+    e = window + 0.5;
+    settle(window, 40, taken);
+    check(taken > 0, $sformatf("locks on window %0d before the step", window));
+    e = jump < 0 ? window + 0.9 : window + 0.1;
+    decisions(2);
+    check(locked && k_of(code) == window, $sformatf("holds window %0d near its edge", window));
+    e = jump < 0 ? window + 1.05 : window - 0.05;
+    @(posedge clk);
+    #1 e = e + jump;
+    target = $floor(e);
+
+    rose = 1'b0;
+    taken = -1;
+    first_code = 0;
+    for (int n = 1; n <= 40; n++) begin
+      k_before = t_lo;
+      next_decision();
+      if (n == 1) begin
+        check(!locked && k_of(code) == window + (jump < 0 ? 1 : -1),
+              $sformatf("stale move from window %0d leaves locked low", window));
+        watch_lock = 1'b1;
+      end
+      if (n == 2)
+        check(!locked && k_of(code) == window && t_lo - k_before == (jump < 0 ? -1 : 1),
+              $sformatf("single reversal at step 1 from window %0d leaves locked low", window));
+      if (n == 3) check(t_lo - k_before == (jump < 0 ? -1 : 1), "step stays at 1 after a single reversal");
+      if (locked && !rose) begin
+        rose = 1'b1;
+        first_code = k_of(code);
+        taken = n;
+      end
+      if (rose && n >= taken + 4) break;
+    end
+    check(rose && first_code == target,
+          $sformatf("first lock after a step of %.0f from window %0d on code %0d, settled %0d",
+                    jump, window, first_code, target));
+    check(locked && k_of(code) == target, $sformatf("settles on window %0d", target));
+    // The stale move, its reversal, one more move of 1 before the step grows, a full
+    // span of 13 and the hold that raises locked.
+    check(taken <= 17, $sformatf("locks %0d decisions after the step", taken));
+    if (taken > stale_worst) stale_worst = taken;
+    watch_lock = 1'b0;
   endtask
 
   task automatic reset_dut;
@@ -124,6 +241,7 @@ module tb_step_rule;
   // CASES
   int taken, worst, lowest;
   int start;
+  real jumps[] = '{-120.0, -64.0, -40.0, -17.0, -5.0, -2.0, 2.0, 5.0, 17.0, 40.0, 64.0, 120.0};
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
@@ -191,24 +309,46 @@ module tb_step_rule;
     converge(30, 40, taken);
     decisions(2);
     e = 0.0;
-    settle(40, taken);
-    check(taken > 0, "locks in the gap");
+    settle(-1, 40, taken);
+    check(taken > 0 && reversal_run == 2, "locks in the gap at the second reversal at step 1");
     for (int n = 0; n < 8; n++) begin
       next_decision();
       check(k_of(code) == -1 && locked, $sformatf("gap holds code -1 and locked, decision %0d", n));
     end
     check(t_lo == -1 || t_lo == 0, "window keeps probing across the gap");
 
-    // Gap between windows 20 and 21
+    // Gap between windows 20 and 21, entered from the gap at 0
     e = 21.0;
-    settle(40, taken);
-    check(taken > 0, "locks in the gap");
+    settle(20, 40, taken);
+    check(taken > 0 && reversal_run == 2, "locks in the gap at the second reversal at step 1");
     for (int n = 0; n < 4; n++) begin
       next_decision();
       check(k_of(code) == 20 && locked, $sformatf("gap holds code 20 and locked, decision %0d", n));
     end
+
+    // Gap between windows 20 and 21, entered from below after a lock
     offset_hi = 0.0;
     offset_lo = 0.0;
+    e = 5.5;
+    settle(5, 40, taken);
+    offset_hi = -0.2;
+    offset_lo = 0.2;
+    e = 21.0;
+    settle(20, 40, taken);
+    check(taken > 0 && reversal_run == 2, "locks in the gap from below at the second reversal");
+    offset_hi = 0.0;
+    offset_lo = 0.0;
+
+    // Input step between a sample and its decision
+    stale_step(0, -16.0);
+    stale_step(10, -40.0);
+    stale_step(-20, 40.0);
+    stale_step(30, -3.0);
+    stale_step(-40, 2.0);
+    for (int window = -60; window <= 60; window += 15)
+      foreach (jumps[n])
+        if (window + 1 + jumps[n] > -64 && window + jumps[n] < 63) stale_step(window, jumps[n]);
+    $display("stale step worst = %0d decisions", stale_worst);
 
     // Slow ramp: the step restarts at 1 and the code follows
     e = 10.5;
