@@ -22,3 +22,13 @@ gmid:
 
 clean:
 	rm -rf build
+
+# DRAWN COMPARATOR CORE
+PYTHON_EXE ?= /opt/eda/bin/python3
+.PHONY: layout layout-png
+layout: build/gds/cmp_core.gds
+build/gds/cmp_core.gds: layout/cmp_core.py
+	$(PYTHON_EXE) -c 'import gdstk' 2>/dev/null || $(PYTHON_EXE) -m pip install -q gdstk
+	$(PYTHON_EXE) layout/cmp_core.py
+layout-png: build/gds/cmp_core.gds
+	$(PYTHON_EXE) layout/plot.py
