@@ -1,4 +1,5 @@
 rovtrack comparator bench: clamp levels, starved trip, response, current and wake
+.include "$ROOT/spice/cmp.spice"
 
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}

@@ -50,67 +50,7 @@ foreach case untrimmed normal lp
     alter rdiff = 1meg
     alter v.xdrv.vshort dc = $corner_dvdd
 
-    * Bisection over -15 to +15, both comparators at once. Each side keeps a code at which it
-    * fires and one at which it does not, starting from the virtual codes -16 and +16.
-    set fire_h = -16
-    set quiet_h = 16
-    set fire_l = -16
-    set quiet_l = 16
-    set step = 0
-    while $step lt 6
-      if $step lt 5
-        let code = floor(($fire_h + $quiet_h)/2)
-        set code_h = "$&code"
-        let code = floor(($fire_l + $quiet_l)/2)
-        set code_l = "$&code"
-      else
-
-        * hi keeps the first code from below at which it stops firing, so its edge sits at or
-        * above 0, and lo the first code from above at which it fires, so its edge sits at or below 0
-        let code = $quiet_h - ($quiet_h gt 15)
-        set code_h = "$&code"
-        let code = $fire_l + ($fire_l lt -15)
-        set code_l = "$&code"
-      end
-      foreach side h l
-        strcmp not_hi "$side" "h"
-        set code = $code_l
-        if $not_hi = 0
-          set code = $code_h
-        end
-        let magnitude = abs($code)
-        let level = $corner_dvdd*(floor(magnitude/1) - 2*floor(magnitude/2))
-        alter v.xdrv.vt0{$side} dc = $&level
-        let level = $corner_dvdd*(floor(magnitude/2) - 2*floor(magnitude/4))
-        alter v.xdrv.vt1{$side} dc = $&level
-        let level = $corner_dvdd*(floor(magnitude/4) - 2*floor(magnitude/8))
-        alter v.xdrv.vt2{$side} dc = $&level
-        let level = $corner_dvdd*(floor(magnitude/8) - 2*floor(magnitude/16))
-        alter v.xdrv.vt3{$side} dc = $&level
-        let level = $corner_dvdd*($code lt -0.5)
-        alter v.xdrv.vt4{$side} dc = $&level
-      end
-      if $step lt 5
-        op
-        let search_temp = tcorner
-        if abs(search_temp - 27) gt 0.01
-          echo "trim search ran at $&search_temp C, not 27 C"
-          quit 1
-        end
-        if out_hi gt dvdd/2
-          set fire_h = $code_h
-        else
-          set quiet_h = $code_h
-        end
-        if out_lo gt dvdd/2
-          set fire_l = $code_l
-        else
-          set quiet_l = $code_l
-        end
-      end
-      let next = $step + 1
-      set step = "$&next"
-    end
+    .include "$ROOT/benches/lib/trim_search.ctl"
 
     * BACK TO THE CORNER
     option temp=$corner_temp
@@ -138,95 +78,7 @@ foreach case untrimmed normal lp
     set coarse_to = 8e-3
   end
 
-  * COARSE SWEEP
-  * e is held on vdiff while vsref steps vref through 0.5, 0.75 and 1.0 V
-  dc vdiff $coarse_from $coarse_to 1e-3 vsref $vref_from $vref_to 0.25
-  if $not_untrimmed = 0
-    let temp_read = tcorner[0]
-    set corner_temp = "$&temp_read"
-  end
-  let held_temp = tcorner[0]
-  if abs(held_temp - $corner_temp) gt 0.01
-    echo "held offset ran at $&held_temp C, not at the corner's $corner_temp C"
-    quit 1
-  end
-  let e = v(vfb) - v(vref)
-  let swept = v(sdiff) - v(sref)
-  let half = dvdd[0]/2
-  let size = length(e)/$blocks
-  let swept_low = 1
-  let swept_high = -1
-  foreach side hi lo
-    let bit = out_{$side}
-    let block = 0
-    while block lt $blocks
-      let index = block*size + 1
-      let found = 0
-      while index lt (block + 1)*size
-        if (bit[index - 1] lt half) & (bit[index] ge half)
-          let found = 1
-          break
-        end
-        let index = index + 1
-      end
-      if found eq 0
-        echo "no trip of $side between $coarse_from and $coarse_to V in case $case"
-        quit 1
-      end
-      if swept[index - 1] lt swept_low
-        let swept_low = swept[index - 1]
-      end
-      if swept[index] gt swept_high
-        let swept_high = swept[index]
-      end
-      let block = block + 1
-    end
-  end
-
-  * FINE SWEEP
-  * one sweep spans every bracket the coarse sweep found, in 30 steps of at least 25 uV
-  let fine_step = (swept_high - swept_low)/30
-  if fine_step lt 25e-6
-    let fine_step = 25e-6
-  end
-  let fine_from = swept_low - 2*fine_step
-  let fine_to = swept_high + 2*fine_step
-  dc vdiff $&fine_from $&fine_to $&fine_step vsref $vref_from $vref_to 0.25
-  let e = v(vfb) - v(vref)
-  let half = dvdd[0]/2
-  let size = length(e)/$blocks
-  let side_index = 0
-  foreach side hi lo
-    let bit = out_{$side}
-    let block = 0
-    while block lt $blocks
-      let index = block*size + 1
-      let found = 0
-      while index lt (block + 1)*size
-        if (bit[index - 1] lt half) & (bit[index] ge half)
-          let found = 1
-          break
-        end
-        let index = index + 1
-      end
-      if found eq 0
-        echo "no trip of $side in the fine sweep of case $case"
-        quit 1
-      end
-      let trip_mv = 1e3*(e[index - 1] + (half - bit[index - 1])*(e[index] - e[index - 1])/(bit[index] - bit[index - 1]))
-      if $not_untrimmed = 0
-        let untrimmed_trip_mv[side_index] = trip_mv
-      else
-        let mode = 0
-        if $not_lp = 0
-          let mode = 1
-        end
-        let held_mv[mode*6 + block*2 + side_index] = trip_mv
-      end
-      let block = block + 1
-    end
-    let side_index = side_index + 1
-  end
+  .include "$ROOT/benches/lib/held_trip.ctl"
 end
 
 * FIGURES
