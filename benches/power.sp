@@ -10,7 +10,7 @@ set num_threads=1
 save vdda vfb vref out_hi out_lo i(vvdda)
 
 * NORMAL MODE
-tran 5n 6u
+tran 5n 6u 0 100n
 meas tran ivdda avg i(vvdda) from=4u to=6u
 meas tran vsupply avg v(vdda) from=4u to=6u
 let normal_uw = -ivdda*vsupply*1e6
@@ -19,7 +19,7 @@ echo "normal_uw = $&normal_uw"
 * LOW-POWER MODE
 alterparam lp_on=1
 reset
-tran 5n 10u
+tran 5n 10u 0 100n
 meas tran ivdda avg i(vvdda) from=8u to=10u
 meas tran vsupply avg v(vdda) from=8u to=10u
 let lp_uw = -ivdda*vsupply*1e6

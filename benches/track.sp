@@ -22,12 +22,12 @@ alter @vtc5[pwl] = [ 0 1.2 14u 1.2 14.002u 0 ]
 alter @vtc6[pwl] = [ 0 0 7.5u 0 7.502u 1.2 14u 1.2 14.002u 0 ]
 
 * INPUT STEPS
-* e at the source: 0, then +37, -118, +242, -247 and +3 mV, 15 us each
-* then +305 mV from code 0, a move of about 60 units on both comparators, whose code is read
-* when locked first rises, to show the kick of that move on the unit line
-alter @vstep[pwl] = [ 0 0 15u 0 15.002u 37m 30u 37m 30.002u -118m 45u -118m 45.002u 242m 60u 242m 60.002u -247m 75u -247m 75.002u 3m 90u 3m 90.002u 305m 105u 305m ]
+* e at the source: 0, then +37, -118, +242, -247 and +3 mV, 15 us each, then the two full-span
+* moves, +300 mV from code 0 (the search doubles its step up to the clamp at +63) and -300 mV
+* from there (down to the clamp at -64), 15 us each, since a full span takes up to 13 decisions of 1 us
+alter @vstep[pwl] = [ 0 0 15u 0 15.002u 37m 30u 37m 30.002u -118m 45u -118m 45.002u 242m 60u 242m 60.002u -247m 75u -247m 75.002u 3m 90u 3m 90.002u 300m 105u 300m 105.002u -300m 120u -300m ]
 
-tran 200n 105u
+tran 200n 120u
 
 let shift_hi = (v(xafe.inn_hi) - v(vref)) - (v(xafe.inp_hi) - v(vfb))
 let shift_lo = (v(xafe.inn_lo) - v(vref)) - (v(xafe.inp_lo) - v(vfb))
@@ -65,7 +65,7 @@ foreach tend 29.98u 44.98u 59.98u 74.98u 89.98u
 end
 
 * UNIT-LINE KICK
-* the code and e at the first rise of locked after the step to +305 mV
+* the code and e at the first rise of locked after the step to +300 mV
 meas tran t_lock when v(locked)=0.6 rise=1 from=90.1u
 let t_read = t_lock + 20n
 meas tran ek find e_pins at=$&t_read
@@ -83,12 +83,38 @@ echo "$&ek$bits" >> track_kick.txt
 * one line a microsecond from the first step on, read by the post script
 echo "# time e code locked" > track_trace.txt
 let tnow = 15e-6
-while tnow < 104.5e-6
+while tnow < 119.5e-6
   meas tran cc find code at=$&tnow
   meas tran ee find e_pins at=$&tnow
   meas tran ll find v(locked) at=$&tnow
   echo "$&tnow $&ee $&cc $&ll" >> track_trace.txt
   let tnow = tnow + 1e-6
 end
+
+* DECISION EDGES
+* every rising clock edge after the test-mode exit: e at the edge, code and locked 20 ns later
+let locked_bit = v(locked) gt 0.5*v(dvdd)
+echo "# t e code locked" > track_edges.txt
+let tedge = 14.5e-6
+while tedge < 119.9e-6
+  let tread = tedge + 20e-9
+  meas tran ee find e_pins at=$&tedge
+  meas tran cc find code at=$&tread
+  meas tran ll find locked_bit at=$&tread
+  let cr = floor(cc + 0.5)
+  let lr = floor(ll + 0.5)
+  echo "$&tedge $&ee $&cr $&lr" >> track_edges.txt
+  let tedge = tedge + 0.5e-6
+end
+
+* JUDGED STEPS
+echo "# t_start t_end" > track_steps.txt
+echo "15e-6 30e-6" >> track_steps.txt
+echo "30e-6 45e-6" >> track_steps.txt
+echo "45e-6 60e-6" >> track_steps.txt
+echo "60e-6 75e-6" >> track_steps.txt
+echo "75e-6 90e-6" >> track_steps.txt
+echo "90e-6 105e-6" >> track_steps.txt
+echo "105e-6 120e-6" >> track_steps.txt
 .endc
 .end

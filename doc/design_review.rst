@@ -25,8 +25,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR3
      - A transient trim search on afe costs about 78 s a run, and the whole CI set 29 to 50 minutes on 8 cores.
      - serious
-     - The trim and DNL benches are DC only, the track run is 105 µs, faults aim at short benches.
-     - Not met as planned. The clean-clone CI run took 59.5 minutes (441 CPU minutes on 8 cores); the slowest run was track at ss_cold, about 19 minutes. The dnl, trim, response and wake benches run over their CPU budgets (doc/notes/bench-cpu.md), listed as bench_cpu in signoff/pending.
+     - The trim and DNL benches are DC only, the track run is 110 µs, faults aim at short benches. Off DAC and trim cells hold their cascode drains.
+     - Not met. Every `op` on afe and every DC step that switches a DAC bit still falls back to gmin stepping (opcheck bench, doc/notes/op-convergence.md), so the dnl, trim and response benches stay over their budgets. The CPU and wall time of the clean-clone CI run are in doc/notes/bench-cpu.md. Listed as bench_cpu and op_convergence in signoff/pending.
    * - DR4
      - The shared 1 kΩ source moves the edges by (2k+1) x 0.05 mV, so a step to the nominal edge plus 3 mV at code +40 never trips hi.
      - moderate
@@ -35,7 +35,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR5
      - With a gap between adjacent windows at e = 0 the control toggles between k = -1 and 0 and `locked` never rises.
      - moderate
-     - The trim search overlaps the windows (hi trimmed from below, lo from above), and a reversal at step 1 holds the lower code with `locked` high.
+     - The trim search overlaps the windows (hi trimmed from below, lo from above), and a gap confirmed by two reversals at step 1 in a row holds the lower code with `locked` high (see DR22).
      - tests/rtl/tb_step_rule.sv (pytest tests/test_rtl.py) has a gap case; the trim bench searches in that order. The logic bench around the model is not built yet.
    * - DR6
      - In lp the wake outlasts a 7-cycle blanking, and pd bits (0, 0) read as "below", so each duty burst moves k down.
@@ -100,13 +100,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R1
      - A move of 126 net cells (k from -1 to 63) kicks the unit line by far more than the 0.25 LSB budget with about 100 pF, and the +242 to -247 mV test move cancels it, since it starts and ends with nearly equal cell counts.
      - serious
-     - Open. The charge must be cancelled (dummy gates switched in antiphase) or the line sized for it, and the track run needs a step from code 0 to near +60 with the code checked when `locked` first rises.
-     - track, step from code 0 to +305 mV: `locked` first rose at code 57 with e at 58.3 LSB at tt, and at 62 with e at 63.4 LSB at ff_hot, one code low, before the code settled. Listed in signoff/pending (unit_line_kick); the own row unit_kick keeps the figure.
+     - Every DAC bit has a kick dummy on the unit line (HV PMOS W 0.3 L 4 per unit, source and drain on the bit's enable) whose channel forms as the cell's source gives up charge, so the net charge of any code change is near zero.
+     - kick bench (the run 0, 1, 3, 7, 15, 31, 63 one decision apart): residual at the next sample 1.58 LSB without the dummies at tt, 0.044, 0.005 and 0.097 LSB with them at tt, ss_cold and ff_hot. The track run's kick rows are in the results of DR19 and DR20.
    * - R2
      - No bench takes the comparator inputs below 0.75 V. At vref 0.5 V with slow NMOS and fast PMOS the pair has about 0.15 V of VSD.
      - moderate
      - The response benches and the held part of the trim figure also run at vref 0.5 V and 1.0 V, with the trim found once at 0.75 V.
-     - response and response_lp at code 0 at vref 0.5 V and 1.0 V: within 3 ns of the figures at 0.75 V at every corner. trim: the held offset at vref 0.5 and 1.0 V met the limit on all samples. The crossings, including sf at vref 0.5 V, are not run yet.
+     - response and response_lp at code 0 at vref 0.5 V and 1.0 V: within 3 ns of the figures at 0.75 V at every corner. trim: the held offset at vref 0.5 and 1.0 V met the limit on all samples. The crossings, sf and fs at vref 0.5 V and 1.0 V among them, are in doc/notes/crossings.md.
    * - R3
      - Duty mode has no burst length, end condition or idle time, so a reader can take an unfinished search as the result, or the ADC never sleeps.
      - moderate
@@ -117,3 +117,28 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - The held offset is measured in normal and lp at each corner, and the worst is taken.
      - trim: lp sets the worst held offset in most samples (1.25 mV against 0.75 mV normal at ss_cold), within the limit.
+   * - DR18
+     - The CPU table did not close: the benches alone came to 168 CPU minutes, with faults, DRC, LVS, extraction and the build left out, against 150 minutes for the whole CI.
+     - serious
+     - Every item has a budget in the CPU table, about 130 CPU minutes in all.
+     - Not met. The clean-clone CI run's CPU and wall time are in doc/notes/bench-cpu.md, with each bench's measured time against its budget. The cause is in DR3.
+   * - DR19
+     - The kick budget named a lone 64-unit move, but the control doubles its step, so a move from 0 to +63 switches 2 to 64 units one decision apart and leaves about 95 unit kicks at the next decision.
+     - serious
+     - The budget applies to the worst run of moves in one direction, and the kick is cancelled at its source (R1).
+     - track: two full-span moves (+300 mV from code 0, then -300 mV), code and `locked` at every decision; kick bench for the run alone (R1).
+   * - DR20
+     - The gap rule lets `locked` rise on a code the window does not hold, and a kick residual of 0.2 LSB can lock code 31 for e at 32.1 LSB.
+     - serious
+     - Two measured criteria: the code at the first rise of `locked` equals the code settled at the end of the same input step (track.kick_code_diff, at most 0), and at every decision that raises or keeps `locked`, e at its sample lies within the window widened by 0.25 LSB (track.lock_excess_lsb). Whether a reversal ends a duty burst belongs to duty mode.
+     - track at every corner, own rows kick_code and lock_window. The duty cases are not run yet.
+   * - DR21
+     - Duty mode with pd as its idle state saves nothing in normal mode (15.5 µW against 14.6 µW continuous lp).
+     - serious
+     - A deeper idle state (comparator and cascode lines, DAC and trim cells off) with the blanking covering the restart.
+     - Not run yet: duty mode is the next step (pending row duty).
+   * - DR22
+     - An input step that lands after a decision's bits were sampled gives a stale move and then a reversal at step 1, which the old rule took as a gap: `locked` high on code 0 with e 12.5 LSB below.
+     - serious
+     - A gap counts only after two reversals at step 1 in a row between the same two codes; a single one leaves `locked` low and the step at 1.
+     - tests/rtl/tb_step_rule.sv: five set cases and a sweep of 9 windows by 12 jumps landing between a sample and its decision, no `locked` with e more than 1 LSB outside the window, first lock on the settled code; the old rule fails the same bench 555 times. track: lock_window row on transistors.

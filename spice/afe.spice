@@ -75,14 +75,10 @@ xin out_hi nor1 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
 xsh vfb vref sh_a shb_a vdda vss inshort
 
 * WIRE LOADS
-* estimates for the long nets until the layout is extracted: about 0.1 fF/um
+* estimates for the nets between blocks, about 0.1 fF/um; the drawn cores carry their own
 cw_vbu vbu vss 200f
 cw_vbc vbc vss 200f
 cw_vbp vbp vss 100f
-cw_inphi inp_hi vss 20f
-cw_innhi inn_hi vss 20f
-cw_inplo inp_lo vss 20f
-cw_innlo inn_lo vss 20f
 cw_vfb vfb vss 100f
 cw_vref vref vss 100f
 cw_pd pd_a vss 50f

@@ -2,19 +2,36 @@
 
 ## Failure
 
-The track bench ends with a step from code 0 to e = +305 mV at the source, a move of about 60 units on both comparators' R DACs. When `locked` first rose the code was one below the window that holds e, and it moved up one code two decisions later.
-
-| corner | e at first lock (LSB) | code at first lock | code at the end | kick_err_lsb |
-|---|---|---|---|---|
-| tt | 58.34 | 57 | 58 | 0.84 |
-| ff_hot | 63.41 | 62 | 63 | 0.91 |
-
-Both are schematic runs of the track bench (`signoff sim signoff/rovtrack.toml track --corner C --samples 0`). The search overshoots to +63 and comes back down, and the code read at each decision follows the unit line as it recovers.
+The first cut raised `locked` one code low after a move from code 0 to near +60 (tt: code 57 with e at 58.3 LSB; ff_hot: 62 at 63.4 LSB), and the code moved up one step two decisions later. The track run's step of +305 mV showed it; the +242 to -247 mV checkpoint move did not, because it turns on about as many units as it turns off.
 
 ## Cause
 
-Each DAC cell that turns on draws charge from the shared unit gate line through the gate of its source device, and the line holds it on 29 pF of MIM against a 1 µA diode. The move from code 0 to +63 turns on about 126 units at once, and the line then needs several microseconds to recover, longer than one decision of 1 µs. The +242 to -247 mV move of the tracking checkpoints turns on about as many units as it turns off, so its kick largely cancels, and its code is read 15 µs later. That move alone did not show the fault.
+A DAC cell that turns on takes its source device from the triode region at zero VSD (off) to saturation, so the device gives up part of its channel charge, and its drain falls by about 0.4 V under its gate. Both pull the shared unit gate line (vbu) down. The line sits on 29 pF of MIM against the 1 µA diode. Once vbu is low, every cell that is on sources more than its unit, so the thresholds read high and the window locks low.
+
+The control doubles its step, so a move from 0 to +63 switches 2, 4, 8 up to 64 units one decision apart. The kick bench runs exactly that sequence (k = 0, 1, 3, 7, 15, 31, 63, one decision of 1 µs apart, hi at k+1 and lo at k) on afe without the control, and compares each comparator's threshold at the sample of the next decision (0.5 µs after the last move) with its value 30 µs later.
+
+## Recovery of the line
+
+Measured on the kick bench with the dummies removed from the DAC (schematic runs of the `kick` deck):
+
+| corner | residual at the next sample | vbu dip | recovery time constant |
+|---|---|---|---|
+| tt | 1.60 LSB (hi), 1.57 LSB (lo) | 4.9 mV | 4.7 µs |
+| ss_cold | 1.45 LSB (hi), 1.43 LSB (lo) | 3.9 mV | 4.5 µs |
+| ff_hot | 1.76 LSB (hi), 1.73 LSB (lo) | 6.2 mV | 5.0 µs |
+
+At tt the dip is about 39 µV a unit turned on (126 units in the run), so about 1.1 fC a unit on 29 pF. The time constant is the line's 29 pF against the conductance of its diode at 1 µA. The model carries both: a charge per unit switched on (and the same with the opposite sign per unit switched off) into 29 pF, and an exponential recovery with this time constant.
 
 ## Fix
 
-Not made yet. Either dummy gates on the unit line switched in antiphase with every cell, so the net charge is zero for any code change, or a decoupling sized for the charge of a full move. The kick is within the 1 LSB of the tracking rows at both corners, but `locked` rises on a wrong code. The own row unit_kick keeps the figure, and the fix is listed in signoff/pending.
+Each DAC bit has a kick dummy: an HV PMOS with its gate on vbu and its source and drain on the bit's enable, W 0.3 µm and L 4 µm per unit (as fingers). When the bit turns on, the enable rises to vdda and the dummy's channel forms, which takes charge from vbu with the opposite sign to the cell's loss. The length was found by simulation at tt, with an earlier hold on the switch gate: the residual was +0.55, -0.49 and -1.24 LSB for L of 2, 6 and 9 µm, so 4 µm was taken. Same device type and the same gate-to-source voltage as the unit source, so the match holds over the corners.
+
+| corner | residual at the next sample with the dummies |
+|---|---|
+| tt | 0.044 LSB |
+| ss_cold | 0.005 LSB |
+| ff_hot | 0.097 LSB |
+
+Schematic runs of the kick bench (`signoff sim signoff/rovtrack.toml kick --corner C --samples 0`). The budget is 0.25 LSB. The dummies add no static current. What remains is a short bipolar glitch on vbu (about +1.9 and -1.6 mV at tt), because the dummy's enable edge and the cell's own transition do not coincide exactly.
+
+The track run checks it end to end with both full-span moves (rows kick_code, lock_window and unit_kick).
