@@ -1,21 +1,18 @@
 #!/usr/bin/env python3
-"""Draws rovtrack's comparator core (spice/cmp_core.spice) as one cell, cmp_core, in build/gds/cmp_core.gds.
-
-Devices are the kit's PCells (SG13_dev, through KLayout's Python module); gdstk places and wires them.
-Each row of devices faces a channel: a row below it faces up, a row above it (mirrored) faces down.
-Every terminal rises (or falls) on Metal2 to its net's Metal3 track in that channel, and a net that
-spans channels, or is a port, has a Metal2 spine on the left that joins its tracks and carries its label.
-
-From the bottom:
-  strings, F and R interleaved (up)  | ch1 |  trim cells beside their taps (down, n-well ring)
-  NMOS: mirror, clamped stage, inverters, with n-well islands for their PMOS and xp10 (up, substrate ring)
-  | core |  PMOS: input pair, switches, load sources (down, n-well ring)  +  tail source (up)  | ch3
-The comparator's nets stay in the core channel; the starved node n3 and the inverter chain stay on one side of it.
-"""
 import os
 import sys
 
 import gdstk
+
+# FLOORPLAN
+# Each row of devices faces a channel: a row below it faces up, a row above it (mirrored) faces down.
+# Every terminal rises (or falls) on Metal2 to its net's Metal3 track in that channel, and a net that
+# spans channels, or is a port, has a Metal2 spine on the left that joins its tracks and carries its label.
+# From the bottom: the strings, F and R interleaved, facing channel 1 with the trim cells beside their
+# taps; the NMOS row (mirror, clamped stage, inverters, with n-well islands for their PMOS and xp10);
+# the core channel; the PMOS row (input pair, switches, load sources) and the tail source facing channel 3.
+# The comparator's nets stay in the core channel, and the starved node n3 and the inverter chain stay on
+# one side of it.
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
 sys.path += [f"{KIT}/python", f"{KIT}/python/pycell4klayout-api/source/python"]
