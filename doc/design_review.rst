@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand (headroom, range, start-up, sequences, CPU time) and reported faults with their failing cases. A second review of the plan later added R1 to R4. Each finding, its fix and the run that covers it are kept below. A result names the run that made it; every result is from schematic simulation unless it says otherwise, and "not run yet" means what it says.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand (headroom, range, start-up, sequences, CPU time) and reported faults with their failing cases. A second review of the plan later added R1 to R4, and the review of the changed plan after the first cut added DR18 to DR22. Each finding, its fix and the run that covers it are kept below. A result names the run that made it; every result is from schematic simulation unless it says "extracted", which means the drawn comparator core was extracted (C only) and the rest stayed schematic, and "not run yet" means what it says.
 
 .. list-table::
    :header-rows: 1
