@@ -5,6 +5,9 @@ rovtrack unit-line kick, the run of moves from code 0 to +63
 .include "$ROOT/benches/lib/harness.spice"
 .include "$ROOT/benches/lib/static.spice"
 
+* UNIT LINE PROBE
+iline 0 xafe.vbu dc 0 ac 1
+
 .control
 set num_threads=1
 save vfb vref xafe.inn_hi xafe.inp_hi xafe.inn_lo xafe.inp_lo xafe.vbu
@@ -43,9 +46,15 @@ let dev_peak = (vbu_peak - vbu_end)*1e3
 let dev_low = (vbu_low - vbu_end)*1e3
 echo "vbu_dev_up_mv = $&dev_peak"
 echo "vbu_dev_down_mv = $&dev_low"
-meas tran vbu_11 find v(xafe.vbu) at=11u
-meas tran vbu_15 find v(xafe.vbu) at=15u
-let tau_us = 4/ln((vbu_11 - vbu_end)/(vbu_15 - vbu_end))
+
+* LINE TIME CONSTANT
+* Taken from the line's pole in an AC run, because with the kick dummies the residual at 11 and 15 us
+* is within a few uV of the end value and can change sign.
+ac dec 40 100 100meg
+let z_line = abs(v(xafe.vbu))
+let z_half = z_line[0]/sqrt(2)
+meas ac f_pole when z_line=$&z_half fall=1
+let tau_us = 1e6/(2*pi*f_pole)
 echo "tau_us = $&tau_us"
 .endc
 .end

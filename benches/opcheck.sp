@@ -9,6 +9,14 @@ rovtrack operating points of afe at codes 0, +63 and -64
 * "Note: Starting dynamic gmin stepping" and the running Newton count as "Total iterations".
 .control
 set num_threads=1
+
+* LINEAR SOLVER
+* KLU at the cold corners only: there Sparse 1.3 factors afe eight times slower, and at 27 C and
+* above KLU met singular matrices on rppd nodes (doc/notes/bench-cpu.md).
+if $temp < 0
+  option klu
+end
+
 save vfb vref xafe.inn_hi xafe.inp_hi xafe.vbu
 
 foreach code 0 63 -64

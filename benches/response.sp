@@ -11,6 +11,14 @@ bhalf half 0 v=v(dvdd)/2
 
 .control
 set num_threads=1
+
+* LINEAR SOLVER
+* KLU at the cold corners only: there Sparse 1.3 factors afe eight times slower, and at 27 C and
+* above KLU met singular matrices on rppd nodes (doc/notes/bench-cpu.md).
+if $temp < 0
+  option klu
+end
+
 save sfb0 epin half out_hi out_lo
 
 * STEP TIMING

@@ -11,6 +11,14 @@ bhalf half 0 v=v(dvdd)/2
 
 .control
 set num_threads=1
+
+* LINEAR SOLVER
+* KLU at the cold corners only: there Sparse 1.3 factors afe eight times slower, and at 27 C and
+* above KLU met singular matrices on rppd nodes (doc/notes/bench-cpu.md).
+if $temp < 0
+  option klu
+end
+
 save sfb0 epin half out_hi out_lo
 
 * STEP TIMING
@@ -18,6 +26,12 @@ save sfb0 epin half out_hi out_lo
 set settle = 1e-6
 set hold = 5e-6
 set tstep = 20e-9
+
+* 5 ns with KLU, which stopped at the first out_hi edge with steps of 20 and 40 ns at tt
+if $temp < 0
+  set tstep = 5e-9
+end
+
 .include "$ROOT/benches/lib/response.ctl"
 .endc
 .end

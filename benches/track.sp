@@ -12,6 +12,14 @@ rovtrack tracking run, afe with the control in co-simulation
 
 .control
 set num_threads=1
+
+* LINEAR SOLVER
+* KLU at the cold corners only: there Sparse 1.3 factors afe eight times slower, and at 27 C and
+* above KLU met singular matrices on rppd nodes (doc/notes/bench-cpu.md).
+if $temp < 0
+  option klu
+end
+
 save dvdd vfb vref code0 code1 code2 code3 code4 code5 code6 locked valid out_hi out_lo
 + xafe.inn_hi xafe.inp_hi xafe.inn_lo xafe.inp_lo xafe.vbu
 

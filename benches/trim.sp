@@ -7,12 +7,17 @@ rovtrack trim search at 3.3 V and 27 C, offset held at the corner
 
 * VFB PATH ON VREF
 * The harness path from vsfb is opened at the start of the run and vfb is fed from vsref plus
-* vdiff instead, so a nested .dc holds e on vdiff while it steps vref.
+* vdiff instead, so the held search sets e on vdiff while it moves vref.
 vdiff sdiff sref dc 0
 rdiff sdiff vfb 1k
 
+* POINT COUNTER
+* the searches step a dc of vpoint, which drives nothing
+vpoint point 0 dc 0
+
 .control
 set num_threads=1
+
 save vfb vref sdiff sref out_hi out_lo dvdd tcorner
 
 * RESULTS
@@ -51,6 +56,9 @@ foreach case untrimmed normal lp
     alter v.xdrv.vshort dc = $corner_dvdd
 
     .include "$ROOT/benches/lib/trim_search.ctl"
+
+    * the search's ops end the untrimmed case's dc, so the normal case starts a fresh one
+    unset held_running
 
     * BACK TO THE CORNER
     option temp=$corner_temp

@@ -17,6 +17,14 @@ bstep estep 0 v=v(sfb)-v(sfb0)
 
 .control
 set num_threads=1
+
+* LINEAR SOLVER
+* KLU at the cold corners only: there Sparse 1.3 factors afe eight times slower, and at 27 C and
+* above KLU met singular matrices on rppd nodes (doc/notes/bench-cpu.md).
+if $temp < 0
+  option klu
+end
+
 save dvdd epin half estep mpd out_hi out_lo valid locked bit_hi bit_lo
 + code0 code1 code2 code3 code4 code5 code6 xafe.chi
 

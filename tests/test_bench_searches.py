@@ -101,8 +101,9 @@ def response_expected(params):
         {**WINDOW_WIDE, "slow_hi_code": 99, "slow_lo_code": 0, "slow_lo_vref": 0.5, "delay_slow": SLOW},
         {**WINDOW_NARROW, "slow_hi_code": -40, "slow_hi_vref": 0.75, "slow_lo_code": 99, "delay_slow": SLOW},
         {**WINDOW_NARROW, "slow_hi_code": 0, "slow_hi_vref": 1.0, "slow_lo_code": 99, "delay_slow": SLOW},
+        {**WINDOW_WIDE, **NEVER, "gain_hi": 8e-3, "gain_lo": 8e-3},
     ],
-    ids=["wide_lo_slower", "wide_slow_lo_at_vref050", "narrow_slow_hi_at_m40", "narrow_slow_hi_at_vref100"],
+    ids=["wide_lo_slower", "wide_slow_lo_at_vref050", "narrow_slow_hi_at_m40", "narrow_slow_hi_at_vref100", "vref_moves_edges_past_the_guess"],
 )
 def test_response_finds_known_edges_and_delays(tmp_path, params):
     returncode, output = run_deck(tmp_path, "response_window.sp", params)
@@ -138,15 +139,7 @@ def test_response_bit_that_never_moves_reads_as_the_hold(tmp_path, edits, netlis
     "params",
     [
         {**WINDOW_WIDE, **NEVER, "off_hi": 40e-3},
-        pytest.param(
-            {**WINDOW_WIDE, **NEVER, "off_lo": -40e-3},
-            marks=pytest.mark.xfail(
-                strict=True,
-                reason="with no out_lo crossing in the coarse sweep slc is never set, so the lo fine sweep keeps the "
-                "bounds of the hi fine sweep and its -40 uV step runs far below them; an edge well outside the search "
-                "range is then measured and a passing t_ns is printed",
-            ),
-        ),
+        {**WINDOW_WIDE, **NEVER, "off_lo": -40e-3},
     ],
     ids=["hi_edge_above_the_range", "lo_edge_below_the_range"],
 )
@@ -299,16 +292,7 @@ def test_held_trip_search_finds_known_trips(tmp_path, params):
         ({**HELD_PAIR, "gain_hi": 40e-3}, [], []),
         ({**HELD_PAIR, "trip_lo": -30e-3}, [], []),
         (HELD_PAIR, [("0.5 + (v(vfb) - v(vref) - v(edge_lo))", "0.5 - (v(vfb) - v(vref) - v(edge_lo))")], []),
-        pytest.param(
-            HELD_PAIR,
-            [],
-            [("out_lo", "out_lx")],
-            marks=pytest.mark.xfail(
-                strict=True,
-                reason="when out_lo is missing, 'let bit = out_lo' fails and bit keeps out_hi, so the hi trips are "
-                "printed for lo",
-            ),
-        ),
+        (HELD_PAIR, [], [("out_lo", "out_lx")]),
     ],
     ids=["hi_outside_at_one_vref", "lo_outside_the_untrimmed_range", "falling_lo", "no_out_lo"],
 )

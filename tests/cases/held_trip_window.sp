@@ -12,6 +12,10 @@ vlp lp 0 dc 0
 btemp tcorner 0 v=temper
 rtemp tcorner 0 1meg
 
+* POINT COUNTER
+* the search steps a dc of vpoint, which drives nothing
+vpoint point 0 dc 0
+
 * COMPARATORS
 * Each trip moves by its gain a volt of vref and by its lp shift in low-power mode. The bits
 * rise linearly over 1 mV, so the fine sweep brackets each trip with points on the line.
