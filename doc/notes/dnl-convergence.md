@@ -15,3 +15,20 @@ Small decks of one DAC cell on a string showed the trigger. A full-swing step on
 ## Result and what remains
 
 Schematic runs of the dnl bench: dnl_lsb 0.0003 with lsb_mv 5.107, 5.544 and 4.687 at tt, ss_cold and ff_hot (no mismatch), and 0.178 and 0.179 LSB on two tt mismatch samples. A run takes about 5.5 minutes against the 60 s planned, so the dnl bench costs about 180 CPU minutes of CI instead of 33. A DAC cell whose off switch cannot be reverse biased by the string node during Newton iterations would remove the cause. It has not been tried.
+
+## The DAC-path deck
+
+The held cascode drains of a later round did not remove the fallbacks, and a transient staircase on afe cost as much as the fallbacks, because every code fired the kit buffers, the level shifters and the DAC switches at the transistor level (about 100 time steps and 490 Newton iterations a code).
+
+The dnl bench now drives only the blocks that carry the DC shift: the bias, the four DACs, the two comparator cores with their strings and trim, and the input short, wired as in afe. The level shifters are left out and their outputs are driven from vdda through behavioural sources. Between two codes each bit that differs moves its gate linearly over 32 points of the `.dc`, so a point changes a gate by about 0.1 V, the step that converged on the small decks. The edges are read at the whole codes only. `rshunt` is gone, and KLU stays at every corner (bench-cpu.md).
+
+| corner | gmin fallbacks | CPU (s) | dnl_lsb | lsb_mv |
+|---|---|---|---|---|
+| tt | 42 of 4097 points | 60 | 0.0005 | 5.1066 |
+| ss_cold | 74 | 170 | 0.0002 | 5.5439 |
+| ff_hot | not counted | 44 | 0.0039 | 4.6871 |
+
+Runs of `signoff sim signoff/rovtrack.toml dnl --corner C --samples 0`, schematic blocks with the extracted core, on a machine loaded with other runs. With 8 points a code the tt run fell back at 322 points and took 260 s. The edges did not depend on the path: at ff_hot the runs with 8 and 32 points a code agreed to 1 µV at every code. The LSB at tt is 5.1066 mV against 5.1074 mV of the old deck, whose 1 TΩ shunts raised it by 0.015%. The nominal part has no mismatch, so its DNL shows the numerical floor of the bench: 0.0005 LSB at tt with KLU and 0.0066 LSB with Sparse 1.3, and 0.0039 LSB at ff_hot against 0.0035 LSB of the old deck on the same circuits, well below the 0.2 LSB of a mismatch sample. Ten mismatch samples at tt gave 0.108 to 0.207 LSB.
+
+The level shifters drive the switch gates rail to rail (full swing to within 0.3 µV at every crossing, crossings.md), so the DC shift does not depend on them. They are covered by the lshift, track and response benches.
+
