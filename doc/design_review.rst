@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A transient trim search on afe costs about 78 s a run, and the whole CI set 29 to 50 minutes on 8 cores.
      - serious
      - The trim and DNL benches are DC only, the track run is 110 µs, faults aim at short benches. Off DAC and trim cells hold their cascode drains.
-     - Not met. Every `op` on afe and every DC step that switches a DAC bit still falls back to gmin stepping (opcheck bench, doc/notes/op-convergence.md), so the dnl, trim and response benches stay over their budgets. The CPU and wall time of the clean-clone CI run are in doc/notes/bench-cpu.md. Listed as bench_cpu and op_convergence in signoff/pending.
+     - Not met. Every `op` on afe and every DC step that switches a DAC bit still falls back to gmin stepping (opcheck bench, doc/notes/op-convergence.md, where each block is taken alone). The benches were rebuilt to start fewer analyses from zero, the dnl sweep runs on the DAC path with gate continuation, and KLU replaces the default solver at -40 °C, whose pivot order made every iteration five to eight times dearer. Clean-clone CI at 7c455f2: 297 CPU minutes and 40 minutes on 8 cores, against 441 and 59.5 for the first cut; trim at ss_cold is 120 of the 297 (doc/notes/bench-cpu.md). Listed as bench_cpu and op_convergence in signoff/pending.
    * - DR4
      - The shared 1 kΩ source moves the edges by (2k+1) x 0.05 mV, so a step to the nominal edge plus 3 mV at code +40 never trips hi.
      - moderate
@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A move of 126 net cells (k from -1 to 63) kicks the unit line by far more than the 0.25 LSB budget with about 100 pF, and the +242 to -247 mV test move cancels it, since it starts and ends with nearly equal cell counts.
      - serious
      - Every DAC bit has a kick dummy on the unit line (HV PMOS W 0.3 L 4 per unit, source and drain on the bit's enable) whose channel forms as the cell's source gives up charge, so the net charge of any code change is near zero.
-     - kick bench (the run 0, 1, 3, 7, 15, 31, 63 one decision apart): residual at the next sample 1.58 LSB without the dummies at tt, 0.044, 0.005 and 0.097 LSB with them at tt, ss_cold and ff_hot. The track run's kick rows are in the results of DR19 and DR20.
+     - kick bench (the run 0, 1, 3, 7, 15, 31, 63 one decision apart): residual at the next sample 1.58 LSB without the dummies at tt (schematic core), and with them 0.087, 0.040 and 0.147 LSB at tt, ss_cold and ff_hot (extracted core); the line's time constant is 4.7 to 5.3 µs (doc/notes/unit-line-kick.md). The track run's kick rows are in the results of DR19 and DR20.
    * - R2
      - No bench takes the comparator inputs below 0.75 V. At vref 0.5 V with slow NMOS and fast PMOS the pair has about 0.15 V of VSD.
      - moderate
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The CPU table did not close: the benches alone came to 168 CPU minutes, with faults, DRC, LVS, extraction and the build left out, against 150 minutes for the whole CI.
      - serious
      - Every item has a budget in the CPU table, about 130 CPU minutes in all.
-     - Not met. The clean-clone CI run's CPU and wall time are in doc/notes/bench-cpu.md, with each bench's measured time against its budget. The cause is in DR3.
+     - Not met. Clean-clone CI at 7c455f2: 297 CPU minutes and 40 minutes on 8 cores, with faults, DRC, LVS, extraction and the build; track and wake are within their budgets, and trim (190 CPU minutes in all), dnl (41), response (7.6) and response_lp (11) are over them (doc/notes/bench-cpu.md). The cause is in DR3.
    * - DR19
      - The kick budget named a lone 64-unit move, but the control doubles its step, so a move from 0 to +63 switches 2 to 64 units one decision apart and leaves about 95 unit kicks at the next decision.
      - serious

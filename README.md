@@ -13,24 +13,33 @@ rovtrack is a window-tracking ADC, hard IP on IHP SG13G2, for the digitally cont
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice with the kit's models, estimated wire loads and junction areas; no block is drawn or extracted yet, and the real-number model is not built. The run column names the bench that printed the figure, in the sign-off run on a clean clone (`signoff run signoff/rovtrack.toml`) or in `signoff sim signoff/rovtrack.toml BENCH --corner C` of the same decks.
+The figures below come from ngspice with the kit's models. The comparator core (one comparator, its two strings and its trim injector) is drawn by layout/cmp_core.py and extracted (C only), and every afe bench runs on that extracted core; the other blocks are schematics with estimated wire loads between them. The real-number model is not built. Unless the run column says otherwise, a figure is from the clean-clone CI run at commit 7c455f2, `signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`.
 
-| row | figure | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|---|
-| func_tt, func | track.err_lsb | 1 LSB | 0.43 | 0.34 | 0.20 | track |
-| resp_normal | response.t_ns | 300 ns | 78.4 | 76.2 | 80.0 | response |
-| resp_lp | response_lp.t_ns | 2500 ns | 260 | 243 | 272 | response_lp |
-| power_normal | power.normal_uw | 70 µW | 42.7 | | | power |
-| power_lp | power.lp_uw | 20 µW | 14.6 | | | power |
-| offset_trimmed | trim.offset_mv | 2 mV | 1.30 | 1.25 | 1.35 | trim |
-| wake | wake.t_ns | 3000 ns | 1990 | 1990 | 1990 | wake |
-| dnl | dnl.dnl_lsb | 0.9 LSB | 0.23 | 0.0003 | 0.0003 | dnl |
-| lsb_temp (reported) | dnl.lsb_mv | | 5.107 | 5.544 | 4.687 | dnl |
-| unit_kick (own row) | track.kick_err_lsb | 1 LSB | 0.84 | 0.34 | 0.91 | track |
+| row | figure | limit | tt | ss_cold | ff_hot | view | run |
+|---|---|---|---|---|---|---|---|
+| func_tt, func | track.err_lsb | 1 LSB | 0.62 | 0.41 | 0.23 | extracted core | track |
+| resp_normal | response.t_ns | 300 ns | 161.2 | 158.6 | 161.8 | extracted core | response |
+| resp_lp | response_lp.t_ns | 2500 ns | 595 | 571 | 601 | extracted core | response_lp |
+| power_normal | power.normal_uw | 70 µW | 42.7 | | | extracted core | power |
+| power_lp | power.lp_uw | 20 µW | 14.6 | | | extracted core | power |
+| offset_trimmed | trim.offset_mv | 2 mV | 1.20 | 1.06 | 1.14 | extracted core | trim, worst of 30 samples |
+| offset_untrimmed (reported) | trim.untrimmed_mv | | 4.53 | | | extracted core | trim, worst of 30 samples |
+| wake | wake.t_ns | 3000 ns | 1990 | 1990 | 1990 | extracted core | wake |
+| dnl | dnl.dnl_lsb | 0.9 LSB | 0.36 | | | extracted core | dnl (the DAC path of afe without the level shifters), worst of 30 samples |
+| lsb_temp (reported) | dnl.lsb_mv | | 5.107 | 5.544 | 4.687 | extracted core | dnl |
+| core_response | core.t_ns | 300 ns | 155.7 | 151.4 | 158.1 | extracted (the drawn core alone) | core |
+| unit_kick (own row) | track.kick_err_lsb | 1 LSB | 0.10 | 0.36 | 0.13 | extracted core | track |
+| kick_code (own row) | track.kick_code_diff | 0 | 0 | 0 | 0 | extracted core | track |
+| lock_window (own row) | track.lock_excess_lsb | 0.25 LSB | 0.12 | 0 | 0 | extracted core | track |
+| kick residual (reported) | kick.kick_hi_lsb | | 0.087 | 0.040 | 0.147 | extracted core | kick, `signoff sim` (ss_cold: the crossing run) |
 
-The offsets are the worst of 30 mismatch samples at each corner, and the DNL at tt the worst of 30 samples. The DNL at ss_cold and ff_hot and every other figure come from one run without mismatch. The wake time is set by the control's 4-cycle blanking; the comparators settle 80 to 130 ns after the pd edge. resp_normal is judged on the schematic until the comparator core is drawn and extracted. What is still unmet or not built is listed in signoff/pending, which CI prints.
+signoff's own table calls every rovtrack row "met on the schematic", while the cells.spice of each of its runs holds the extracted cmp_core with its 618 wiring capacitors. The wake time is set by the control's 4-cycle blanking. What is still unmet or not built is listed in signoff/pending, which CI prints.
 
-The LSB is the unit current times the rppd string, so it follows the kit's resistor corner: the track run at tt read 5.127 mV from the DACs at +32 and -32.
+The LSB is the unit current times the rppd string, so it follows the kit's resistor corner.
+
+![cmp_core layout](doc/cmp_core.png)
+
+The drawn core (184.5 µm by 120.1 µm) has the input pair in common centroid, the mirror interdigitated, dummies at the row ends, the F and R string segments interleaved between dummy segments, and the trim cells beside their taps (`make layout`, `make layout-png`).
 
 ## Commands
 
@@ -39,18 +48,21 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 | command | what it does |
 |---|---|
 | `make track` | the tracking run at typical: afe on transistors with the control in co-simulation, printing the code trace and the checkpoints |
-| `make test` | the short tests (measurements, gm/ID tables, the control in Icarus and in co-simulation), as CI runs them |
+| `make test` | the short tests (measurements, bench searches, gm/ID tables, the control in Icarus and in co-simulation), as CI runs them |
+| `make layout` | draws the comparator core into build/gds/cmp_core.gds |
+| `make crossings` | the block benches at the crossings of the supply, temperature and process ranges, outside CI (doc/notes/crossings.md) |
 
-CI (`.ci/run`) installs what it uses, builds the control, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone it took 59.5 minutes on 8 cores and ended SIGNOFF OPEN: every row that is not listed in signoff/pending was met, and the listed items (the model, the logic bench, the flow, the drawn comparator, the planted faults, duty mode, the unit-line kick and the bench CPU overruns) are still open.
+CI (`.ci/run`) installs what it uses, builds the control and the layout, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone at commit 7c455f2 it took 40 minutes of wall time and 297 CPU minutes on 8 cores, and ended with SIGNOFF PASS for cmp_core and SIGNOFF OPEN for rovtrack: 13 of its 18 rows were met, and the five that fail (the model, the logic bench and the flow) are on the pending list. The run is over its budget of 150 CPU minutes and 30 minutes, mostly in the trim bench at ss_cold (doc/notes/bench-cpu.md).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file: bias, cmp, string, idac, trim, lshift, inshort and the analog top afe |
+| spice/ | one block a file: bias, cmp, string, idac, trim, cmp_core, lshift, inshort and the analog top afe |
+| layout/ | the drawing script of the comparator core and its picture script |
 | rtl/ | the tracking control |
 | benches/ | ngspice decks, one for every row, and the shared bench parts in benches/lib |
 | tools/ | the gm/ID table maker |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| signoff/ | the sign-off configurations (rovtrack of kind models, cmp_core of kind analog), the copy of the locked limits, the pending list |
 | doc/ | the design review table and the design notes |
-| tests/ | short tests, with their cases in tests/cases |
+| tests/ | short tests, with their cases in tests/cases and the planted faults in tests/faults |

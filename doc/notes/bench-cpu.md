@@ -4,7 +4,22 @@ The CPU table of the plan budgets about 130 CPU minutes for the whole clean-clon
 
 ## Measured runs
 
-RUN_TABLE
+The clean-clone CI run at commit 7c455f2 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine) passed in 40 min 19 s of wall time and 297 CPU minutes (17756 s user and 63 s system, from `/usr/bin/time` around the whole run). Both are still over the bounds of 150 CPU minutes and 30 minutes on 8 cores. The first cut took 441 CPU minutes and 59.5 minutes.
+
+Each run below is one ngspice thread. Its time is the span from its deck to the end of its log in build/signoff, with about eight runs sharing the eight cores, so a run alone is faster (the last column, `signoff sim ... --samples 0` on a quieter machine in this round). The run times add up to 296 minutes.
+
+| bench | runs | budget a run | CI, tt | CI, ss_cold | CI, ff_hot | CI total (min) | alone at ss_cold |
+|---|---|---|---|---|---|---|---|
+| track | 3 | 8 min | 871 s | 640 s | 876 s | 39.8 | 577 s |
+| response | 3 | 2 min | 160 s | 130 s | 167 s | 7.6 | 134 s |
+| response_lp | 3 | 3 min | 196 s | 284 s | 183 s | 11.0 | 289 s |
+| power | 1 | 1 min | 15 s | | | 0.3 | |
+| wake | 3 | 1 min | 143 s | 109 s | 138 s | 6.5 | 70 s |
+| trim | 90 | 15 s | 65 s mean, 90 s max | 241 s mean, 337 s max | 72 s mean, 97 s max | 189.6 | 179 s |
+| dnl | 33 | 30 s | 72 s mean, 83 s max (31 runs) | 193 s | 42 s | 41.0 | 170 s |
+| core (cmp_core) | 3 | 2 min with DRC, LVS and extraction | 10 s | 11 s | 9 s | 0.5 | |
+
+The planted faults took 16 s (idac_hold_gate, a power run at tt) and 2 s (the layout fault), DRC 6 s and LVS 1 s, and the build with the short tests about a minute. Every bench but track and wake is over its budget, and trim at ss_cold alone, which keeps the default solver (below), is 40% of the whole.
 
 ## Sparse 1.3 at -40 °C
 
@@ -17,6 +32,8 @@ KLU is therefore chosen in the control section of the afe decks that run at the 
 - kick: with KLU at tt the transient stops at the first code move ("timestep too small", node ibias), with a 20 ns or a 5 ns step, and with 100 MΩ, 1 GΩ or 10 GΩ from ibias to ground or 2 pF on it. The decoded bit lines of benches/lib/drive.spice jump in a single time step there. With `rshunt` of 1 TΩ it ran (76 s against 94 s with Sparse at tt), but the kick bench is not part of CI and keeps Sparse rather than take the shunts.
 - trim: with KLU at ss_cold one of three mismatch samples failed in the held search (a singular matrix on an rppd node, then "timestep too small" at ibias). With 1 TΩ shunts (`rshunt`) added all three passed in about 48 s each, but the shunts are a convergence aid and were not taken, so the trim bench keeps Sparse at every corner (179 s at ss_cold against 42 s with KLU).
 - power: it runs at tt only, where KLU took 24 s against 13 s.
+
+A lower pivot threshold was tried as well. With `.option pivtol=1e-18` the default solver took 4426 fill-ins at ss_cold and ran the track piece in 32 s with the same waveforms, and the trim bench ran three ss_cold mismatch samples in about 61 s each with the same figures as KLU with shunts. On the dnl deck at tt, however, it put four edges of the hi comparator about 1 mV off (a DNL of 0.19 LSB on the nominal part, against 0.0005 with KLU), a wrong answer with no error. It was therefore not taken.
 
 ## What changed the times in this round
 

@@ -26,12 +26,12 @@ At tt the dip is about 39 µV a unit turned on (126 units in the run), so about 
 
 Each DAC bit has a kick dummy: an HV PMOS with its gate on vbu and its source and drain on the bit's enable, W 0.3 µm and L 4 µm per unit (as fingers). When the bit turns on, the enable rises to vdda and the dummy's channel forms, which takes charge from vbu with the opposite sign to the cell's loss. The length was found by simulation at tt, with an earlier hold on the switch gate: the residual was +0.55, -0.49 and -1.24 LSB for L of 2, 6 and 9 µm, so 4 µm was taken. Same device type and the same gate-to-source voltage as the unit source, so the match holds over the corners.
 
-| corner | residual at the next sample with the dummies |
-|---|---|
-| tt | 0.044 LSB |
-| ss_cold | 0.005 LSB |
-| ff_hot | 0.097 LSB |
+| corner | residual with the dummies, schematic core | residual with the dummies, extracted core | line time constant, extracted core |
+|---|---|---|---|
+| tt | 0.044 LSB | 0.087 LSB | 4.99 µs |
+| ss_cold | 0.005 LSB | 0.040 LSB | 4.68 µs |
+| ff_hot | 0.097 LSB | 0.147 LSB | 5.34 µs |
 
-Schematic runs of the kick bench (`signoff sim signoff/rovtrack.toml kick --corner C --samples 0`). The budget is 0.25 LSB. The dummies add no static current. What remains is a short bipolar glitch on vbu (about +1.9 and -1.6 mV at tt), because the dummy's enable edge and the cell's own transition do not coincide exactly.
+Runs of the kick bench (`signoff sim signoff/rovtrack.toml kick --corner C --samples 0`, and at ss_cold the crossing run of the same deck). The schematic-core runs came first. The extracted-core runs are the present ones, with the comparator cores (strings and trim cells on vbu among them) extracted from the layout, and they take the time constant from the line's pole in an AC run. The budget is 0.25 LSB. The dummies add no static current. What remains is a short bipolar glitch on vbu (about +1.9 and -1.6 mV at tt), because the dummy's enable edge and the cell's own transition do not coincide exactly.
 
 The track run checks it end to end with both full-span moves (rows kick_code, lock_window and unit_kick).
