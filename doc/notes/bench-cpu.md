@@ -4,7 +4,7 @@ The CPU table of the plan budgets about 130 CPU minutes for the whole clean-clon
 
 ## Measured runs
 
-The clean-clone CI run at commit 7c455f2 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine) passed in 40 min 19 s of wall time and 297 CPU minutes (17756 s user and 63 s system, from `/usr/bin/time` around the whole run). Both are still over the bounds of 150 CPU minutes and 30 minutes on 8 cores. The first cut took 441 CPU minutes and 59.5 minutes.
+The clean-clone CI run at commit 7c455f2 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine) passed in 40 min 19 s of wall time and 297 CPU minutes (17756 s user and 63 s system, from `/usr/bin/time` around the whole run). Both are still over the bounds of 150 CPU minutes and 30 minutes on 8 cores. The first cut took 441 CPU minutes and 59.5 minutes. A second clean-clone run at 9a6885d, which changed only documents and the reasons in signoff/pending, took 37 min 27 s and 267 CPU minutes and printed the same figures.
 
 Each run below is one ngspice thread. Its time is the span from its deck to the end of its log in build/signoff, with about eight runs sharing the eight cores, so a run alone is faster (the last column, `signoff sim ... --samples 0` on a quieter machine in this round). The run times add up to 296 minutes.
 
