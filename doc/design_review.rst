@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The CPU table did not close: the benches alone came to 168 CPU minutes, with faults, DRC, LVS, extraction and the build left out, against 150 minutes for the whole CI.
      - serious
      - Every item has a budget in the CPU table, about 130 CPU minutes in all.
-     - Not met. Clean-clone CI at 7c455f2: 297 CPU minutes and 40 minutes on 8 cores, with faults, DRC, LVS, extraction and the build; track and wake are within their budgets, and trim (190 CPU minutes in all), dnl (41), response (7.6) and response_lp (11) are over them (doc/notes/bench-cpu.md). The cause is in DR3.
+     - Not met. Clean-clone CI at 7c455f2: 297 CPU minutes and 40 minutes on 8 cores, with faults, DRC, LVS, extraction and the build; only power and the drawn core are within their budgets, and trim (190 CPU minutes in all), dnl (41), track (40), response_lp (11), response (7.6) and wake (6.5) are over them (doc/notes/bench-cpu.md). The cause is in DR3.
    * - DR19
      - The kick budget named a lone 64-unit move, but the control doubles its step, so a move from 0 to +63 switches 2 to 64 units one decision apart and leaves about 95 unit kicks at the next decision.
      - serious

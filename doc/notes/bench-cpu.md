@@ -19,7 +19,7 @@ Each run below is one ngspice thread. Its time is the span from its deck to the 
 | dnl | 33 | 30 s | 72 s mean, 83 s max (31 runs) | 193 s | 42 s | 41.0 | 170 s |
 | core (cmp_core) | 3 | 2 min with DRC, LVS and extraction | 10 s | 11 s | 9 s | 0.5 | |
 
-The planted faults took 16 s (idac_hold_gate, a power run at tt) and 2 s (the layout fault), DRC 6 s and LVS 1 s, and the build with the short tests about a minute. Every bench but track and wake is over its budget, and trim at ss_cold alone, which keeps the default solver (below), is 40% of the whole.
+The planted faults took 16 s (idac_hold_gate, a power run at tt) and 2 s (the layout fault), DRC 6 s and LVS 1 s, and the build with the short tests about a minute. Every bench but power and core is over its budget, track (8 min) and wake (1 min) too, and trim at ss_cold alone, which keeps the default solver (below), is 40% of the whole.
 
 ## Sparse 1.3 at -40 °C
 
@@ -38,11 +38,11 @@ A lower pivot threshold was tried as well. With `.option pivtol=1e-18` the defau
 ## What changed the times in this round
 
 - dnl: the sweep runs on the DAC path of afe without the level shifters, and each gate moves in 32 points between codes (dnl-convergence.md). At tt a run fell from 352 s with 108 fallbacks to 60 s with 42.
-- trim: the held offsets are found on one stepped `.dc` whose points start from the last solution, and the path moves vref with e held clear of both trips (benches/lib/held_trip.ctl). Fallbacks fell from 20 to 8 at tt and from 25 to 11 at ss_cold. The five `op`s of the trim search remain, because a code change inside a `.dc` or a transient costs the same fallback.
+- trim: the held offsets are found on one stepped `.dc` whose points start from the last solution, and the path moves vref with e held clear of both trips (benches/lib/held_trip.ctl). Fallbacks fell from 20 to 8 at tt and from 25 to 11 at ss_cold. The five `op`s of the trim search remain, because a code change inside a `.dc` or a transient costs the same fallback. Every other fine pass runs with e falling, so it reads each trip where its bit falls rather than where it rises. A 10 µV sweep at tt showed no hysteresis between the two, and that was not checked at the other corners.
 - response and response_lp: one fine sweep takes both edges, code -40 and the outer vrefs start from a guessed window, and one transient takes both steps, so a run has 12 analyses from zero instead of 25.
 - track and wake: KLU only. Taking the clock to the control's bridge without the kit buffer saved a quarter of the time steps of the track run, but the code then changed between decision edges at tt and ss_cold, so the buffer stayed.
 - power: `tran 5n` let no step grow past 5 ns on a bench where nothing switches. With a maximum step of 100 ns the run fell from 45 s to 11 s at tt, with the same figures (42.7139 µW and 14.5665 µW).
 
 ## Attempts
 
-These are CPU budgets of the plan, not locked limits. dnl has had five recorded attempts (a `.dc` sweep, an `op` a code, the `.dc` sweep with rshunt and KLU, held cascode drains in the off cells, and the DAC-path deck), trim four (a `.dc` over the trim code, the `op` bisection, the held drains, the stepped held search), response three (fewer codes at the outer vrefs, the held drains, fewer analyses), track two (xtrtol and a longer step, track-timepoints.md, then KLU) and power one (the maximum step).
+These are CPU budgets of the plan, not locked limits. dnl has had five recorded attempts (a `.dc` sweep, an `op` a code, the `.dc` sweep with rshunt and KLU, held cascode drains in the off cells, and the DAC-path deck), trim four (a `.dc` over the trim code, the `op` bisection, the held drains, the stepped held search), response three (fewer codes at the outer vrefs, the held drains, fewer analyses), track three (xtrtol and a longer step, track-timepoints.md, then KLU, then the clock without its buffer, which was dropped), wake one (KLU) and power one (the maximum step).

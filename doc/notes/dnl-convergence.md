@@ -30,5 +30,5 @@ The dnl bench now drives only the blocks that carry the DC shift: the bias, the 
 
 Runs of `signoff sim signoff/rovtrack.toml dnl --corner C --samples 0`, schematic blocks with the extracted core, on a machine loaded with other runs. With 8 points a code the tt run fell back at 322 points and took 260 s. The edges did not depend on the path: at ff_hot the runs with 8 and 32 points a code agreed to 1 µV at every code. The LSB at tt is 5.1066 mV against 5.1074 mV of the old deck, whose 1 TΩ shunts raised it by 0.015%. The nominal part has no mismatch, so its DNL shows the numerical floor of the bench: 0.0005 LSB at tt with KLU and 0.0066 LSB with Sparse 1.3, and 0.0039 LSB at ff_hot against 0.0035 LSB of the old deck on the same circuits, well below the 0.2 LSB of a mismatch sample. Ten mismatch samples at tt gave 0.108 to 0.207 LSB. In the clean-clone CI run at ss_cold, 10 points of the sweep converged only through ngspice's transient operating point after gmin and source stepping had failed, which signoff notes for the bench. That run gives only the LSB at the corner (5.5439 mV, against 5.5446 mV of the old deck with its shunts); the DNL row is judged on the 30 tt samples, whose runs had no such point.
 
-The level shifters drive the switch gates rail to rail (full swing to within 0.3 µV at every crossing, crossings.md), so the DC shift does not depend on them. They are covered by the lshift, track and response benches.
+The level shifters drive the switch gates rail to rail (full swing to within 0.3 µV at every crossing, crossings.md), so the DC shift does not depend on them. They are covered by every other afe bench of CI, and by the lshift bench, which runs outside CI. The deck repeats the wiring of those blocks from spice/afe.spice, so a change there must be made here too, until afe is split into its level shifters and a subcircuit of the DAC path that both can instantiate.
 
