@@ -6,11 +6,11 @@ rovtrack unit-line kick, the run of moves from code 0 to +63
 .include "$ROOT/benches/lib/static.spice"
 
 * UNIT LINE PROBE
-iline 0 xafe.vbu dc 0 ac 1
+iline 0 xafe.xsig.vbu dc 0 ac 1
 
 .control
 set num_threads=1
-save vfb vref xafe.inn_hi xafe.inp_hi xafe.inn_lo xafe.inp_lo xafe.vbu
+save vfb vref xafe.xsig.inn_hi xafe.xsig.inp_hi xafe.xsig.inn_lo xafe.xsig.inp_lo xafe.xsig.vbu
 
 * MOVES
 * k = 0, 1, 3, 7, 15, 31, 63 one decision (1 us) apart, as the control doubles its step;
@@ -19,13 +19,13 @@ alter @vthi[pwl] = [ 0 1 5u 1 5.002u 2 6u 2 6.002u 4 7u 4 7.002u 8 8u 8 8.002u 1
 alter @vtlo[pwl] = [ 0 0 5u 0 5.002u 1 6u 1 6.002u 3 7u 3 7.002u 7 8u 7 8.002u 15 9u 15 9.002u 31 10u 31 10.002u 63 ]
 tran 20n 40u
 
-let shift_hi = (v(xafe.inn_hi) - v(vref)) - (v(xafe.inp_hi) - v(vfb))
-let shift_lo = (v(xafe.inn_lo) - v(vref)) - (v(xafe.inp_lo) - v(vfb))
+let shift_hi = (v(xafe.xsig.inn_hi) - v(vref)) - (v(xafe.xsig.inp_hi) - v(vfb))
+let shift_lo = (v(xafe.xsig.inn_lo) - v(vref)) - (v(xafe.xsig.inp_lo) - v(vfb))
 meas tran hi_end avg shift_hi from=38u to=40u
 meas tran lo_end avg shift_lo from=38u to=40u
 meas tran hi_zero avg shift_hi from=4u to=5u
-meas tran vbu_rest avg v(xafe.vbu) from=4u to=5u
-meas tran vbu_end avg v(xafe.vbu) from=38u to=40u
+meas tran vbu_rest avg v(xafe.xsig.vbu) from=4u to=5u
+meas tran vbu_end avg v(xafe.xsig.vbu) from=38u to=40u
 let lsb = (hi_end - hi_zero)/63
 let lsb_mv = lsb*1e3
 echo "lsb_mv = $&lsb_mv"
@@ -40,8 +40,8 @@ echo "kick_hi_lsb = $&kick_hi"
 echo "kick_lo_lsb = $&kick_lo"
 
 * UNIT LINE
-meas tran vbu_peak max v(xafe.vbu) from=10u to=12u
-meas tran vbu_low min v(xafe.vbu) from=10u to=12u
+meas tran vbu_peak max v(xafe.xsig.vbu) from=10u to=12u
+meas tran vbu_low min v(xafe.xsig.vbu) from=10u to=12u
 let dev_peak = (vbu_peak - vbu_end)*1e3
 let dev_low = (vbu_low - vbu_end)*1e3
 echo "vbu_dev_up_mv = $&dev_peak"
@@ -51,7 +51,7 @@ echo "vbu_dev_down_mv = $&dev_low"
 * Taken from the line's pole in an AC run, because with the kick dummies the residual at 11 and 15 us
 * is within a few uV of the end value and can change sign.
 ac dec 40 100 100meg
-let z_line = abs(v(xafe.vbu))
+let z_line = abs(v(xafe.xsig.vbu))
 let z_half = z_line[0]/sqrt(2)
 meas ac f_pole when z_line=$&z_half fall=1
 let tau_us = 1e6/(2*pi*f_pole)

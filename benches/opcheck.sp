@@ -17,7 +17,7 @@ if $temp < 0
   option klu
 end
 
-save vfb vref xafe.inn_hi xafe.inp_hi xafe.vbu
+save vfb vref xafe.xsig.inn_hi xafe.xsig.inp_hi xafe.xsig.vbu
 
 foreach code 0 63 -64
   let hi = $code + 1
@@ -28,7 +28,7 @@ foreach code 0 63 -64
   alter vtlo dc = $code
   op
   rusage totiter
-  let shift = 1e3*((v(xafe.inn_hi) - v(vref)) - (v(xafe.inp_hi) - v(vfb)))
+  let shift = 1e3*((v(xafe.xsig.inn_hi) - v(vref)) - (v(xafe.xsig.inp_hi) - v(vfb)))
   let mag = abs($code)
   set tag = "c0"
   if $code > 0

@@ -46,7 +46,7 @@ xloadlo qlo out_lo dvdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save vdda dvdd out_hi out_lo xafe.vbu i(vvdda) i(vvdvdd) i(vsfb) i(vsref)
+save vdda dvdd out_hi out_lo xafe.xsig.vbu i(vvdda) i(vvdvdd) i(vsfb) i(vsref)
 set lines = ( pd lp sh hr0 hr1 hr2 hr3 hr4 hr5 hr6 hf0 hf1 hf2 hf3 hf4 hf5 hf6 lr0 lr1 lr2 lr3 lr4 lr5 lr6 lf0 lf1 lf2 lf3 lf4 lf5 lf6 th0 th1 th2 th3 th4 tl0 tl1 tl2 tl3 tl4 )
 foreach line $lines
   save xafe.{$line}_a xafe.{$line}b_a
@@ -122,9 +122,9 @@ foreach order vdda_first dvdd_first
   * The MIM plates between the unit line and vdda lift the line with vdda, and the 1 uA diode then
   * pulls it down to its level. Settled is the last time the line is more than 1 mV from its end value,
   * counted from the end of the vdda ramp.
-  meas tran vbu_end avg v(xafe.vbu) from=95u to=100u
+  meas tran vbu_end avg v(xafe.xsig.vbu) from=95u to=100u
   let vdda_up = 11u + 15u*($vdda_order ne 0)
-  let away = (abs(v(xafe.vbu) - vbu_end) gt 1m)*(time lt 100u)
+  let away = (abs(v(xafe.xsig.vbu) - vbu_end) gt 1m)*(time lt 100u)
   let t_vbu_us = (vecmax(time*away) - vdda_up)*1e6
   echo "{$order}_t_vbu_us = $&t_vbu_us"
 

@@ -21,7 +21,7 @@ if $temp < 0
 end
 
 save dvdd vfb vref code0 code1 code2 code3 code4 code5 code6 locked valid out_hi out_lo
-+ xafe.inn_hi xafe.inp_hi xafe.inn_lo xafe.inp_lo xafe.vbu
++ xafe.xsig.inn_hi xafe.xsig.inp_hi xafe.xsig.inn_lo xafe.xsig.inp_lo xafe.xsig.vbu
 
 * TEST-MODE READ OF THE LSB
 * test_code +32 until 7.5 us, then -32 until 14 us; the DAC shift is read at the end of each hold
@@ -37,8 +37,8 @@ alter @vstep[pwl] = [ 0 0 15u 0 15.002u 37m 30u 37m 30.002u -118m 45u -118m 45.0
 
 tran 200n 120u
 
-let shift_hi = (v(xafe.inn_hi) - v(vref)) - (v(xafe.inp_hi) - v(vfb))
-let shift_lo = (v(xafe.inn_lo) - v(vref)) - (v(xafe.inp_lo) - v(vfb))
+let shift_hi = (v(xafe.xsig.inn_hi) - v(vref)) - (v(xafe.xsig.inp_hi) - v(vfb))
+let shift_lo = (v(xafe.xsig.inn_lo) - v(vref)) - (v(xafe.xsig.inp_lo) - v(vfb))
 meas tran hi_p32 avg shift_hi from=6.5u to=7.5u
 meas tran lo_p32 avg shift_lo from=6.5u to=7.5u
 meas tran hi_m32 avg shift_hi from=13u to=14u

@@ -1,9 +1,9 @@
 rovtrack trim search at 3.3 V and 27 C, offset held at the corner
 .include "$ROOT/spice/afe.spice"
-.include "$ROOT/benches/lib/drive.spice"
+.include "$ROOT/benches/lib/gates.spice"
 .param vref0=0.75 vfb0=0.75 thr_hi=0 thr_lo=0 trim_hi=0 trim_lo=0 pd_on=0 lp_on=0 short_on=0
-.include "$ROOT/benches/lib/harness.spice"
-.include "$ROOT/benches/lib/static.spice"
+.include "$ROOT/benches/lib/pins.spice"
+.include "$ROOT/benches/lib/signal.spice"
 
 * VFB PATH ON VREF
 * The harness path from vsfb is opened at the start of the run and vfb is fed from vsref plus

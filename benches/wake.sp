@@ -26,7 +26,7 @@ if $temp < 0
 end
 
 save dvdd epin half estep mpd out_hi out_lo valid locked bit_hi bit_lo
-+ code0 code1 code2 code3 code4 code5 code6 xafe.chi
++ code0 code1 code2 code3 code4 code5 code6 xafe.xsig.chi
 
 * TIMING
 * Clock rising edges fall on multiples of 500 ns. pd is released 10 ns after a rising edge, as a
@@ -120,7 +120,7 @@ if found
 
     * ANALOG WAKE
     * the comparator outputs at the last sample where they differ from their final values
-    let wrong_chi = in_window and ((v(xafe.chi) gt v(half)) ne $want_hi)
+    let wrong_chi = in_window and ((v(xafe.xsig.chi) gt v(half)) ne $want_hi)
     let wrong_out_lo = in_window and ((v(out_lo) gt v(half)) ne $want_lo)
     let t_analog = vecmax(wrong_chi*time)
     let t_analog_lo = vecmax(wrong_out_lo*time)
