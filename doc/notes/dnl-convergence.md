@@ -30,5 +30,27 @@ The dnl bench now drives only the blocks that carry the DC shift: the bias, the 
 
 Runs of `signoff sim signoff/rovtrack.toml dnl --corner C --samples 0`, schematic blocks with the extracted core, on a machine loaded with other runs. With 8 points a code the tt run fell back at 322 points and took 260 s. The edges did not depend on the path: at ff_hot the runs with 8 and 32 points a code agreed to 1 µV at every code. The LSB at tt is 5.1066 mV against 5.1074 mV of the old deck, whose 1 TΩ shunts raised it by 0.015%. The nominal part has no mismatch, so its DNL shows the numerical floor of the bench: 0.0005 LSB at tt with KLU and 0.0066 LSB with Sparse 1.3, and 0.0039 LSB at ff_hot against 0.0035 LSB of the old deck on the same circuits, well below the 0.2 LSB of a mismatch sample. Ten mismatch samples at tt gave 0.108 to 0.207 LSB. In the clean-clone CI run at ss_cold, 10 points of the sweep converged only through ngspice's transient operating point after gmin and source stepping had failed, which signoff notes for the bench. That run gives only the LSB at the corner (5.5439 mV, against 5.5446 mV of the old deck with its shunts); the DNL row is judged on the 30 tt samples, whose runs had no such point.
 
-The level shifters drive the switch gates rail to rail (full swing to within 0.3 µV at every crossing, crossings.md), so the DC shift does not depend on them. They are covered by every other afe bench of CI, and by the lshift bench, which runs outside CI. The deck repeats the wiring of those blocks from spice/afe.spice, so a change there must be made here too, until afe is split into its level shifters and a subcircuit of the DAC path that both can instantiate.
+The level shifters drive the switch gates rail to rail (full swing to within 0.3 µV at every crossing, crossings.md), so the DC shift does not depend on them. They are covered by every other afe bench of CI that moves a line, and by the lshift bench, which runs outside CI.
 
+## Hold and switch in order
+
+The deck now instantiates afe_signal, the part of spice/afe.spice behind the level shifters, so it no longer repeats afe's wiring. Stepping each code as its own short sweep located the remaining fallbacks. Nearly all sat where three or more bits change (5 to 6, 7 to 8, 15 to 16, 31 to 32 and their like on the F side), and there were two causes:
+
+- A line and its complement moved together, so every changing bit had its hold and its switch half on at once. That ties the string to vdda through the cell, and at 31 to 32 the string node went from 0.91 V to 3.18 V and back within one step.
+- With the holds fixed, the F-side steps from -32, -16, -8, -4 and -2 still fell back. Mid-step every changing switch was open, so the DAC current passed through zero and out_hi flipped twice.
+
+The decode now moves the lines in order. A bit that turns on releases its hold in the first sixteenth of the step, the switches of the bits that turn on and off then cross over linearly, so the current never passes through zero, and a bit that turns off takes its hold in the last sixteenth. The sweep takes 16 points a code, and the edges are still read at whole codes, where every line is at a rail.
+
+| corner | gmin fallbacks | CPU (s) | dnl_lsb | lsb_mv | largest edge change |
+|---|---|---|---|---|---|
+| tt | 2 | 19 | 0.0001 | 5.1066 | 3 µV |
+| ss_cold | 1 | 17 to 19 | 0.0002 | 5.5439 | 0 |
+| ff_hot | 2 | 18 to 23 | 0.0039 | 4.6871 | 1 µV |
+
+Runs of `signoff sim signoff/rovtrack.toml dnl --corner C --samples 0` on a loaded machine. The edge change is against the deck of the section above at the same corner. The remaining fallbacks are the opening point from zero and, at tt and ff_hot, the step from -1 to 0, where the comparator crosses its trip. With KLU the ss_cold run took 18.6 s against 81.9 s with Sparse 1.3, with the same edges to 1 µV, so KLU stays at every corner.
+
+Paths tried on the way, at tt:
+
+- A Gray-code order, one line a step: 80 s and 76 fallbacks, because each line still shorted its cell.
+- Holds released before the switches closed, all bits together, 32 points: 32 s and 9 fallbacks.
+- The cross-over with 32 points a code: 28.5 s and 2 fallbacks. With 8 points a code it fell back 124 times.
