@@ -18,43 +18,101 @@ bstep estep 0 v=v(sfb)-v(sfb0)
 .control
 set num_threads=1
 
-* LINEAR SOLVER
-* KLU at the cold corners only: there Sparse 1.3 factors afe eight times slower, and at 27 C and
-* above KLU met singular matrices on rppd nodes (doc/notes/bench-cpu.md).
-if $temp < 0
-  option klu
-end
+.include "$ROOT/benches/lib/solver.ctl"
 
 save dvdd epin half estep mpd out_hi out_lo valid locked bit_hi bit_lo
 + code0 code1 code2 code3 code4 code5 code6 xafe.xsig.chi
++ dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1 dhf2 dhf3 dhf4 dhf5 dhf6
++ dlr0 dlr1 dlr2 dlr3 dlr4 dlr5 dlr6 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6
 
 * TIMING
 * Clock rising edges fall on multiples of 500 ns. pd is released 10 ns after a rising edge, as a
 * flop on the same clock would drive it; a release later in the cycle reads shorter. A case that
 * has no valid with the right bits within its window reads as the window, which is over the limit.
+* t_end leaves room for both windows in full.
 set t_search = 4.55e-6
-set t_wake_inside = 9.51e-6
-set t_wake_above = 14.51e-6
-set t_end = 17.6e-6
+set t_clock = 5.5e-6
+set t_first_pd = 5.05e-6
+set t_end = 15.6e-6
 set window = 3.05e-6
+set hold = 1.96e-6
 set overdrive = 3e-3
 let dv = @vvdvdd[dc]
 set dv = "$&dv"
+let valid_trip = dv/2
+set valid_trip = "$&valid_trip"
 
-* MODE PINS
-* test mode with test_code 0 holds the DACs at code 0 and stops tracking during the edge search
-alter @vmtest[pwl] = [ 0 $dv 5.05u $dv 5.052u 0 ]
-alter @vmpd[pwl] = [ 0 0 7.55u 0 7.552u $dv 9.51u $dv 9.512u 0 12.6u 0 12.602u $dv 14.51u $dv 14.512u 0 ]
+* RESET AND CLOCK
+* rst_n is pulsed low at the start, so the control holds the DAC lines at code 0 in reset through
+* the edge search, where it has nothing to do. The clock starts after the search: its first two
+* rising edges end the reset and the next two see pd before the first release. Running from zero,
+* its edges made up half the time steps of the search.
+alter @vrst[pwl] = [ 0 $dv 10n $dv 12n 0 1.1u 0 1.102u $dv ]
+let clock = @vclock[pulse]
+let clock[2] = $t_clock
+alter @vclock[pulse] = [ $&clock ]
+let period = clock[6]
 
 .include "$ROOT/benches/lib/wake_edge.ctl"
+
+* CODE 0 THROUGH THE SEARCH
+* hi sits at k + 1, so dhr0 is the only DAC line that is high at code 0
+let line_level = 0
+meas tran line_level min v(dhr0) from=0.5u to=$t_search
+let code_held = line_level gt dv/2
+foreach line_name dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1 dhf2 dhf3 dhf4 dhf5 dhf6 dlr0 dlr1 dlr2 dlr3 dlr4 dlr5 dlr6 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6
+  let line_level = dv
+  meas tran line_level max v($line_name) from=0.5u to=$t_search
+  let code_held = code_held and (line_level lt dv/2)
+end
+if code_held eq 0
+  echo "wake: the DAC lines left code 0 during the edge search"
+  let found = 0
+end
+
 if found
 
   * WAKE SEQUENCE
-  * e goes to the found centre, tracking resumes at code 0, then pd is released twice: with e
-  * at the centre, and with e moved during pd to 3 mV above the found hi edge
-  alter @vstep[pwl] = [ 0 -4m 0.5u -4m 2.5u 10m 4.5u -4m 4.7u -4m 4.8u $&step_centre 13u $&step_centre 13.1u $&step_above ]
-  delete all
-  resume
+  * e goes to the found centre after the search, and the comparators settle there before pd goes
+  * high for the inside case. Every pd is held for the same time and released at the next release
+  * slot. A case ends 3 ns after valid rises, or at the end of its window, because nothing later
+  * is measured. pd then goes high again, and e moves during pd to 3 mV above the found hi edge.
+  set step_pwl = "0 -4m 0.5u -4m 2.5u 10m 4.5u -4m 4.55u -4m 4.65u $&step_centre"
+  set pd_pwl = "0 0"
+  let t_free = $t_first_pd
+  foreach n 1 2
+    * a sum that lands on a slot keeps it, with 0.5 ps to spare for rounding
+    let t_release = ceil((t_free + $hold - 10e-9)/period - 1e-3)*period + 10e-9
+    let t_pd = t_release - $hold
+    let t_pd_high = t_pd + 2e-9
+    let t_pd_low = t_release + 2e-9
+    set pd_pwl = "$pd_pwl $&t_pd 0 $&t_pd_high $dv $&t_release $dv $&t_pd_low 0"
+    if $n = 1
+      set t_wake_inside = "$&t_release"
+    else
+      set t_wake_above = "$&t_release"
+      let t_move = t_pd + 0.4e-6
+      let t_moved = t_pd + 0.5e-6
+      set step_pwl = "$step_pwl $&t_move $&step_centre $&t_moved $&step_above"
+    end
+    alter @vmpd[pwl] = [ $pd_pwl ]
+    alter @vstep[pwl] = [ $step_pwl ]
+    delete all
+
+    * RUN TO VALID
+    let t_window_end = t_release + $window
+    stop when time > $&t_release
+    resume
+    delete all
+    stop when v(valid) > $valid_trip
+    stop when time > $&t_window_end
+    resume
+    delete all
+    let t_free = time[length(time) - 1] + 3e-9
+    stop when time > $&t_free
+    resume
+    delete all
+  end
 
   set worst = 0
   foreach n 1 2
@@ -147,7 +205,9 @@ if found
 
   echo "t_ns = $worst"
 else
-  echo "wake: the edge search at code 0 found no crossing of out_hi or out_lo"
+  if code_held
+    echo "wake: the edge search at code 0 found no crossing of out_hi or out_lo"
+  end
 end
 .endc
 .end

@@ -1,8 +1,9 @@
 rovtrack wake edge search on a behavioural window with known edges and delays
 .param edge_hi=5.4m edge_lo=0.3m delay_hi=160n delay_lo=90n pin_shift=0.4m
 
-* The sign-off runs use these options. In the wake bench the clock edges keep the time step
-* short; vtick does the same here, so the crossings are read to a few uV.
+* The sign-off runs use these options. In the wake bench the fast output edges of the comparators
+* keep the time step short at every crossing. The RC outputs here are slow, so vtick does the same,
+* and the crossings are read to a few uV.
 .option reltol=1e-4 method=gear
 vtick tick 0 pulse(0 1 0 1n 1n 9n 20n)
 rtick tick 0 1k
