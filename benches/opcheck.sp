@@ -10,12 +10,7 @@ rovtrack operating points of afe at codes 0, +63 and -64
 .control
 set num_threads=1
 
-* LINEAR SOLVER
-* KLU at the cold corners only: there Sparse 1.3 factors afe eight times slower, and at 27 C and
-* above KLU met singular matrices on rppd nodes (doc/notes/bench-cpu.md).
-if $temp < 0
-  option klu
-end
+.include "$ROOT/benches/lib/solver.ctl"
 
 save vfb vref xafe.xsig.inn_hi xafe.xsig.inp_hi xafe.xsig.vbu
 

@@ -12,12 +12,7 @@ bhalf half 0 v=v(dvdd)/2
 .control
 set num_threads=1
 
-* LINEAR SOLVER
-* KLU at the cold corners only: there Sparse 1.3 factors afe eight times slower, and at 27 C and
-* above KLU met singular matrices on rppd nodes (doc/notes/bench-cpu.md).
-if $temp < 0
-  option klu
-end
+.include "$ROOT/benches/lib/solver.ctl"
 
 save sfb0 epin half out_hi out_lo
 

@@ -13,21 +13,18 @@ rovtrack tracking run, afe with the control in co-simulation
 .control
 set num_threads=1
 
-* LINEAR SOLVER
-* KLU at the cold corners only: there Sparse 1.3 factors afe eight times slower, and at 27 C and
-* above KLU met singular matrices on rppd nodes (doc/notes/bench-cpu.md).
-if $temp < 0
-  option klu
-end
+.include "$ROOT/benches/lib/solver.ctl"
 
 save dvdd vfb vref code0 code1 code2 code3 code4 code5 code6 locked valid out_hi out_lo
 + xafe.xsig.inn_hi xafe.xsig.inp_hi xafe.xsig.inn_lo xafe.xsig.inp_lo xafe.xsig.vbu
 
 * TEST-MODE READ OF THE LSB
 * test_code +32 until 7.5 us, then -32 until 14 us; the DAC shift is read at the end of each hold
-alter @vmtest[pwl] = [ 0 1.2 14u 1.2 14.002u 0 ]
-alter @vtc5[pwl] = [ 0 1.2 14u 1.2 14.002u 0 ]
-alter @vtc6[pwl] = [ 0 0 7.5u 0 7.502u 1.2 14u 1.2 14.002u 0 ]
+let supply = @vvdvdd[dc]
+set dv = "$&supply"
+alter @vmtest[pwl] = [ 0 $dv 14u $dv 14.002u 0 ]
+alter @vtc5[pwl] = [ 0 $dv 14u $dv 14.002u 0 ]
+alter @vtc6[pwl] = [ 0 0 7.5u 0 7.502u $dv 14u $dv 14.002u 0 ]
 
 * INPUT STEPS
 * e at the source: 0, then +37, -118, +242, -247 and +3 mV, 15 us each, then the two full-span
