@@ -1,9 +1,9 @@
 rovtrack response, normal mode, 3 mV beyond the found window edges at codes 0, +40 and -40
 .include "$ROOT/spice/afe.spice"
-.include "$ROOT/benches/lib/gates.spice"
+.include "$ROOT/benches/lib/drive.spice"
 .param vref0=0.75 vfb0=0.75 thr_hi=1 thr_lo=0 trim_hi=0 trim_lo=0 pd_on=0 lp_on=0 short_on=0
-.include "$ROOT/benches/lib/pins.spice"
-.include "$ROOT/benches/lib/signal.spice"
+.include "$ROOT/benches/lib/harness.spice"
+.include "$ROOT/benches/lib/static.spice"
 
 * PROBES
 bpin epin 0 v=v(vfb)-v(vref)
