@@ -13,7 +13,7 @@ rovtrack is a window-tracking ADC, hard IP on IHP SG13G2, for the digitally cont
 
 ## Results
 
-The figures below come from ngspice with the kit's models. The comparator core (one comparator, its two strings and its trim injector) is drawn by layout/cmp_core.py and extracted (C only), and every afe bench runs on that extracted core; the other blocks are schematics with estimated wire loads between them. The real-number model is not built. Unless the run column says otherwise, a figure is from the clean-clone CI run at commit 7c455f2, `signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`.
+The figures below come from ngspice with the kit's models. The comparator core (one comparator, its two strings and its trim injector) is drawn by layout/cmp_core.py and extracted (C only), and every afe bench runs on that extracted core; the other blocks are schematics with estimated wire loads between them. The real-number model is not built. Unless the run column says otherwise, a figure is from the clean-clone CI run at commit 0928d28, `signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
@@ -22,10 +22,10 @@ The figures below come from ngspice with the kit's models. The comparator core (
 | resp_lp | response_lp.t_ns | 2500 ns | 595 | 571 | 601 | extracted core | response_lp |
 | power_normal | power.normal_uw | 70 µW | 42.7 | | | extracted core | power |
 | power_lp | power.lp_uw | 20 µW | 14.6 | | | extracted core | power |
-| offset_trimmed | trim.offset_mv | 2 mV | 1.20 | 1.06 | 1.14 | extracted core | trim, worst of 30 samples |
-| offset_untrimmed (reported) | trim.untrimmed_mv | | 4.53 | | | extracted core | trim, worst of 30 samples |
-| wake | wake.t_ns | 3000 ns | 1990 | 1990 | 1990 | extracted core | wake |
-| dnl | dnl.dnl_lsb | 0.9 LSB | 0.36 | | | extracted core | dnl (the DAC path of afe without the level shifters), worst of 30 samples |
+| offset_trimmed | trim.offset_mv | 2 mV | 1.08 | 1.01 | 1.06 | extracted core | trim (afe_signal, lines held at vdda levels), worst of 30 samples |
+| offset_untrimmed (reported) | trim.untrimmed_mv | | 4.27 | | | extracted core | trim (afe_signal), worst of 30 samples |
+| wake | wake.t_ns | 3000 ns | 1990.0 | 1989.8 | 1990.0 | extracted core | wake |
+| dnl | dnl.dnl_lsb | 0.9 LSB | 0.36 | | | extracted core | dnl (afe_signal, without the level shifters), worst of 30 samples |
 | lsb_temp (reported) | dnl.lsb_mv | | 5.107 | 5.544 | 4.687 | extracted core | dnl |
 | core_response | core.t_ns | 300 ns | 155.7 | 151.4 | 158.1 | extracted (the drawn core alone) | core |
 | unit_kick (own row) | track.kick_err_lsb | 1 LSB | 0.10 | 0.36 | 0.13 | extracted core | track |
@@ -52,7 +52,7 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 | `make layout` | draws the comparator core into build/gds/cmp_core.gds |
 | `make crossings` | the block benches at the crossings of the supply, temperature and process ranges, outside CI (doc/notes/crossings.md) |
 
-CI (`.ci/run`) installs what it uses, builds the control and the layout, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone at commit 7c455f2 it took 40 minutes of wall time and 297 CPU minutes on 8 cores, and ended with SIGNOFF PASS for cmp_core and SIGNOFF OPEN for rovtrack: 13 of its 18 rows were met, and the five that fail (the model, the logic bench and the flow) are on the pending list. The run is over its budget of 150 CPU minutes and 30 minutes, mostly in the trim bench at ss_cold (doc/notes/bench-cpu.md).
+CI (`.ci/run`) installs what it uses, builds the control and the layout, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone at commit 0928d28 it took 14 min 27 s of wall time and 108 CPU minutes on 8 cores, within the budget of 150 CPU minutes and 30 minutes, and ended with SIGNOFF PASS for cmp_core and SIGNOFF OPEN for rovtrack: 13 of its 18 rows were met, and the five that fail (the model, the logic bench and the flow) are on the pending list. Track, trim, response and response_lp are still over their own budgets a run (doc/notes/bench-cpu.md).
 
 ## Layout of the repository
 

@@ -4,6 +4,36 @@ The CPU table of the plan budgets about 130 CPU minutes for the whole clean-clon
 
 ## Measured runs
 
+The clean-clone CI run at 0928d28 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine) passed in 14 min 27 s of wall time and 108 CPU minutes (6436 s user and 32 s system, from `/usr/bin/time` around the whole run). Both are within the bounds of 150 CPU minutes and 30 minutes on 8 cores.
+
+Each run below is one ngspice thread, timed as the span from its deck to the end of its log in build/signoff, with up to eight runs sharing the eight cores. The last column is `signoff sim ... --samples 0` at ss_cold on a machine shared with two or three other runs.
+
+| bench | runs | budget a run | CI, tt | CI, ss_cold | CI, ff_hot | CI total (min) | alone at ss_cold |
+|---|---|---|---|---|---|---|---|
+| track | 3 | 8 min | 740 s | 542 s | 716 s | 33.3 | 500 to 578 s |
+| response | 3 | 2 min | 139 s | 126 s | 154 s | 7.0 | not run on afe in this round |
+| response_lp | 3 | 3 min | 171 s | 258 s | 156 s | 9.7 | not run on afe in this round |
+| power | 1 | 1 min | 11 s | | | 0.2 | |
+| wake | 3 | 1 min | 67 s | 56 s | 70 s | 3.2 | 56 to 59 s |
+| trim | 90 | 15 s | 21 s mean, 26 s max | 46 s mean, 60 s max | 20 s mean, 24 s max | 43.3 | 43 s |
+| dnl | 33 | 30 s | 17.5 s mean, 20 s max (31 runs) | 16 s | 17 s | 9.7 | 17 to 19 s |
+| core (cmp_core) | 3 | 2 min with DRC, LVS and extraction | 10 s | 11 s | 8 s | 0.5 | |
+
+The run times add up to 107 minutes. The planted faults, DRC, LVS, the build and the short tests make up the rest.
+
+Track, trim, response and response_lp are still over their budgets a run. The response benches met theirs on afe_signal (54 s and 59 s at tt and ss_cold for response, 68 s and 165 s for response_lp), but that deck failed at ss_cold in CI (below). Track's time goes into time steps: at tt a run takes 37459 timepoints and 140093 Newton iterations, and device evaluation is 610 s of its 766 s, so the cost is the number of steps at the clock and code edges times the whole afe with its level shifters. Trim at ss_cold spends 33 of its 40 s of analysis at -40 °C, where Sparse 1.3 makes each Newton iteration about four times dearer than at 27 °C (8.6 ms against 2.3 ms). The five `op`s of the trim search at 27 °C take only 3.7 s.
+
+## Signal path and ordered decode
+
+- The DC benches hold every line static, so trim now takes afe_signal, the part of afe behind the 41 level shifters, with its lines driven at vdda levels (benches/lib/gates.spice), as dnl already did. The shifters and their kit buffers were about two thirds of the devices of the deck. At tt the trim run fell from 49 s to 16 s with the same figures to the last printed digit. The response benches ran on afe_signal too, in 54 s instead of 138 s at tt with the same edges and 161.162 ns, but in the clean-clone CI run at 2fa3997 the response run at ss_cold, with KLU, fell to source stepping at the operating point of code -40 and settled with the pins stuck, so no step reached the comparators. They are back on the whole afe, as in the run at 7c455f2. The level shifters run in track, wake, response and power.
+- dnl: the decode releases a changing bit's hold, crosses the switches over and then takes the holds, so the string node is never thrown (dnl-convergence.md). ss_cold fell from 170 s with 74 fallbacks to 18 s with 1, with the edges within 3 µV.
+- wake: the control sits in reset with its clock stopped during the edge search, and each case ends once `valid` rises (wake-edge-search.md). ss_cold fell from 83 s to 56 s.
+- KLU on trim at ss_cold took 18.5 s a sample, but sample 4 found trim codes -12 and -13 and an offset of 6.36 mV after singular-matrix warnings on the internal noise nodes (NOI) of PSP devices, and sample 28 read 3.08 mV, while Sparse gave all 30 within the row (worst 1.01 mV). Trim keeps Sparse. PSP103 gives each device an internal node NOI whose only DC element is a conductance proportional to the channel's ideal conductance, vanishingly small for an off device at -40 °C. This is the likely reason for both the singular matrices and the pivot order of Sparse at the cold corner, but we did not prove it.
+- track: KLU at tt stopped with "Timestep too small" at 99 µs, so KLU stays at the cold corner only. Dropping the kit buffers of the control's static mode pins did not change the CPU beyond the load spread and was not kept.
+- The KLU choice at the cold corner is one include, benches/lib/solver.ctl.
+
+## The run at 7c455f2
+
 The clean-clone CI run at commit 7c455f2 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine) passed in 40 min 19 s of wall time and 297 CPU minutes (17756 s user and 63 s system, from `/usr/bin/time` around the whole run). Both are still over the bounds of 150 CPU minutes and 30 minutes on 8 cores. The first cut took 441 CPU minutes and 59.5 minutes. A second clean-clone run at 9a6885d, which changed only documents and the reasons in signoff/pending, took 37 min 27 s and 267 CPU minutes and printed the same figures.
 
 Each run below is one ngspice thread. Its time is the span from its deck to the end of its log in build/signoff, with about eight runs sharing the eight cores, so a run alone is faster (the last column, `signoff sim ... --samples 0` on a quieter machine in this round). The run times add up to 296 minutes.
@@ -35,7 +65,7 @@ KLU is therefore chosen in the control section of the afe decks that run at the 
 
 A lower pivot threshold was tried as well. With `.option pivtol=1e-18` the default solver took 4426 fill-ins at ss_cold and ran the track piece in 32 s with the same waveforms, and the trim bench ran three ss_cold mismatch samples in about 61 s each with the same figures as KLU with shunts. On the dnl deck at tt, however, it put four edges of the hi comparator about 1 mV off (a DNL of 0.19 LSB on the nominal part, against 0.0005 with KLU), a wrong answer with no error. It was therefore not taken.
 
-## What changed the times in this round
+## What changed the times in the round of 7c455f2
 
 - dnl: the sweep runs on the DAC path of afe without the level shifters, and each gate moves in 32 points between codes (dnl-convergence.md). At tt a run fell from 352 s with 108 fallbacks to 60 s with 42.
 - trim: the held offsets are found on one stepped `.dc` whose points start from the last solution, and the path moves vref with e held clear of both trips (benches/lib/held_trip.ctl). Fallbacks fell from 20 to 8 at tt and from 25 to 11 at ss_cold. The five `op`s of the trim search remain, because a code change inside a `.dc` or a transient costs the same fallback. Every other fine pass runs with e falling, so it reads each trip where its bit falls rather than where it rises. A 10 µV sweep at tt showed no hysteresis between the two, and that was not checked at the other corners.
@@ -45,4 +75,4 @@ A lower pivot threshold was tried as well. With `.option pivtol=1e-18` the defau
 
 ## Attempts
 
-These are CPU budgets of the plan, not locked limits. dnl has had five recorded attempts (a `.dc` sweep, an `op` a code, the `.dc` sweep with rshunt and KLU, held cascode drains in the off cells, and the DAC-path deck), trim four (a `.dc` over the trim code, the `op` bisection, the held drains, the stepped held search), response three (fewer codes at the outer vrefs, the held drains, fewer analyses), track three (xtrtol and a longer step, track-timepoints.md, then KLU, then the clock without its buffer, which was dropped), wake one (KLU) and power one (the maximum step).
+These are CPU budgets of the plan, not locked limits. dnl has had six recorded attempts (a `.dc` sweep, an `op` a code, the `.dc` sweep with rshunt and KLU, held cascode drains in the off cells, the DAC-path deck, and the ordered decode, which meets the budget), trim five (a `.dc` over the trim code, the `op` bisection, the held drains, the stepped held search, and the signal path), response five (the last, afe_signal, failed at ss_cold and was dropped), track four (xtrtol and a longer step, track-timepoints.md, then KLU, then the clock without its buffer, which was dropped, then KLU at every corner and unbuffered static pins, both dropped), wake two (KLU, then the stopped clock, which meets the budget) and power one (the maximum step). Track, trim, response and response_lp stay over their budgets a run and are listed as bench_cpu in signoff/pending.

@@ -11,3 +11,19 @@ A 10 µs piece of the run was timed with ngspice's `rusage`. Without the clock t
 ## Fix
 
 `.option xtrtol=7` restores trtol, because the bridges and the co-simulated control hold no analog state, and `tran 200n` lets the step grow between edges. The same 10 µs piece then takes 28 s and 1572 timepoints, and the DAC shift read at +32 was unchanged to 0.1 µV (0.1644649 V). The whole run of 90 µs took 6.5 minutes at tt, and 8 minutes with the added 15 µs step to +305 mV.
+
+## Where the steps go
+
+A later round timed the whole run with `rusage` at every clock edge (the probe adds about 4 timepoints an edge):
+
+| event | share of CPU at ss_cold | share at tt | attempted timepoints a half period |
+|---|---|---|---|
+| clock edges with nothing else (403 of 480) | 43% | 36% | about 39 |
+| clock edges that change the DAC lines (65 at ss_cold) | 51% | 55% | 167, or 335 with a comparator flip |
+| comparator flips at other edges | 1.3% | 4.3% | |
+| input and test-mode steps | 4.4% | 4.3% | |
+| operating point | 0.4% | 0.4% | |
+
+A quiet edge costs about 5 steps through the source's 100 ps ramp, about 7 steps of about 10 ps while the buffer switches, then 13 doublings back to about 100 ns. Of the steps after an edge that changes the code, 57% fall between 1.1 and 40 ns after it, where the 28 lines pass their buffers, the level shifters (whose 0.3/4 µm latch pull-ups give edges of several ns), the DAC switches with their kick dummies and the strings. A fifth of all attempted steps are rejected. Device evaluation is 80% (tt) to 87% (ss_cold) of the CPU, so the cost is the step count times the whole afe. At ss_cold the run does 113600 Newton iterations over 24308 accepted timepoints.
+
+Tried and dropped in that round: KLU at tt (15% faster on a 20 µs piece with identical decisions, but the whole run stopped at 99.08 µs with "Timestep too small"), source edges of 1 ns (8.5% more timepoints), a control output delay of 100 ps (1% fewer timepoints), and no kit buffers on the control's eight static mode pins (3% less CPU at ss_cold with byte-identical outputs, not kept, so that every pin keeps its buffer). Stopping the clock through the two test-mode holds, as the wake bench does through its search, would remove about 32 quiet edges and was not tried.
