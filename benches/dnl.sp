@@ -7,13 +7,8 @@ rovtrack window DAC DNL, both comparators' thresholds stepped on the DACs and th
 .option klu
 
 * SUPPLIES, BENCH CURRENT AND PINS
-vvdda vdda 0 {vdd}
-vvdvdd dvdd 0 {dvdd}
-iibias vdda ibias 1u
-vsfb sfb 0 dc 0.75
-rsfb sfb vfb 1k
-vsref sref 0 dc 0.75
-rsref sref vref 1k
+.param vref0=0.75 vfb0=0.75
+.include "$ROOT/benches/lib/pins.spice"
 
 * SIGNAL PATH
 * afe_signal without the level shifters. Their outputs swing rail to rail, so the DC shift does

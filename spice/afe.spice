@@ -26,6 +26,7 @@ xclo vdda dvdd vss vfb vref inp_lo inn_lo out_lo pd_a pdb_a vbp vbu vbc tl0_a tl
 
 * PD HOLD ON THE HI OUTPUT
 * cmp reads 0 in pd, and hi must read 1 so that pd decodes as hold
+* a NOR and an inverter at the kit's logic sizes, driving one stdcell input
 xnp1 nor1 chi mid dvdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xnp2 mid pd dvdd dvdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 xnn1 nor1 chi vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
