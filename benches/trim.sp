@@ -3,6 +3,10 @@ rovtrack trim search at 3.3 V and 27 C, offset held at the corner
 .include "$ROOT/benches/lib/gates.spice"
 .param vref0=0.75 vfb0=0.75 thr_hi=0 thr_lo=0 trim_hi=0 trim_lo=0 pd_on=0 lp_on=0 short_on=0
 .include "$ROOT/benches/lib/pins.spice"
+
+* SIGNAL PATH WITHOUT THE LEVEL SHIFTERS
+* Every line is static here, and a shifter holds its output at a rail at DC, so the lines are
+* driven at vdda levels; the 41 shifters and their buffers were two thirds of the deck's devices.
 .include "$ROOT/benches/lib/signal.spice"
 
 * VFB PATH ON VREF
