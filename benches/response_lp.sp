@@ -17,9 +17,11 @@ set num_threads=1
 save sfb0 epin half out_hi out_lo
 
 * STEP TIMING
-* The hold is twice the limit, so a bit that is slow or never moves reads over the limit.
-set settle = 1e-6
-set hold = 5e-6
+* The hold is just over the 2.5 us limit, so a bit that is slow or never moves reads over the
+* limit, and it is over four times the slowest response seen (571 ns at ss_cold), which leaves
+* the hi comparator recovered before the lo step
+set settle = 500e-9
+set hold = 2.6e-6
 set tstep = 20e-9
 
 * 5 ns with KLU, which stopped at the first out_hi edge with steps of 20 and 40 ns at tt

@@ -22,6 +22,9 @@ vpoint point 0 dc 0
 .control
 set num_threads=1
 
+* KLU for the held offsets at the cold corner only; the search at 27 C takes Sparse below
+.include "$ROOT/benches/lib/solver.ctl"
+
 save vfb vref sdiff sref out_hi out_lo dvdd tcorner
 
 * RESULTS
@@ -54,6 +57,9 @@ foreach case untrimmed normal lp
     * The vfb path is opened to 1 MOhm rather than removed, which keeps a DC path on the pin and
     * carries under 1 nA with vsref and vdiff at the same level.
     option temp=27
+    * Sparse at 27 C: with KLU through the whole run, 2 of 30 ss_cold samples ended on wrong
+    * codes; with Sparse here and KLU for the held offsets, all 30 gave Sparse's codes and figures
+    option sparse
     alter vvdda dc = 3.3
     alter vvdvdd dc = 1.2
     alter rdiff = 1meg
@@ -66,6 +72,7 @@ foreach case untrimmed normal lp
 
     * BACK TO THE CORNER
     option temp=$corner_temp
+    .include "$ROOT/benches/lib/solver.ctl"
     alter vvdda dc = $corner_vdd
     alter vvdvdd dc = $corner_dvdd
     alter rdiff = 1k
