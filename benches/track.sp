@@ -17,9 +17,10 @@ set num_threads=1
 
 * RELATIVE TOLERANCE
 * 3e-4 rather than the project's 1e-4: 555 s at tt and 387 s at ss_cold, each beside one other
-* run, against 740 s and 542 s in the clean-clone CI run at 0928d28. At tt and ss_cold the code and locked at every decision edge and the LSB read matched the 1e-4 run, with
-* e within 2 uV. At 1e-3 the tt run, 0.6 mV past an edge at the +37 mV step, stopped the hi
-* comparator's refiring after a lock, so 1e-3 is too loose (doc/notes/track-timepoints.md)
+* run, against 740 s and 542 s in the clean-clone CI run at 0928d28. At tt and ss_cold the code
+* and locked at every decision edge and the LSB read matched the 1e-4 run, with e within 2 uV.
+* At 1e-3 the tt run, 0.6 mV past an edge at the +37 mV step, stopped the hi comparator's
+* refiring after a lock, so 1e-3 is too loose (doc/notes/track-timepoints.md)
 option reltol=3e-4
 
 save dvdd vfb vref code0 code1 code2 code3 code4 code5 code6 locked valid out_hi out_lo
