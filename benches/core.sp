@@ -38,7 +38,7 @@ xlt4 vdda dvdd 0 t4_d sel_a selb_a lshift
 
 * CORE AND ITS LOAD
 xcore vdda dvdd 0 vfb vref inp inn out pd_a pdb_a vbp vbu vbc t0_a t1_a t2_a t3_a t0b_a t1b_a t2b_a t3b_a
-+ sel_a selb_a cmp_core
++ selb_a sel_a cmp_core
 xload q out dvdd 0 sg13g2_buf_1
 
 * PROBES

@@ -9,7 +9,7 @@ import gdstk
 # Every terminal rises (or falls) on Metal2 to its net's Metal3 track in that channel, and a net that
 # spans channels, or is a port, has a Metal2 spine on the left that joins its tracks and carries its label.
 # From the bottom: the strings, F and R interleaved, facing channel 1 with the trim cells beside their
-# taps; the NMOS row (mirror, clamped stage, inverters, with n-well islands for their PMOS and xp10);
+# taps (PMOS in n-well islands, the NMOS steering pairs between them); the NMOS row (mirror, clamped stage, inverters, with n-well islands for their PMOS and xp10);
 # the core channel; the PMOS row (input pair, switches, load sources) and the tail source facing channel 3.
 # The comparator's nets stay in the core channel, and the starved node n3 and the inverter chain stay on
 # one side of it.
@@ -293,10 +293,35 @@ def strings_row(x0):
 
 
 def trim_cell(k):
-    """Source, cascode, hold, bit switch, then the steering pair to the taps of string R and string F."""
+    """Source, cascode, hold and bit switch (PMOS), then the NMOS steering pair to the taps of string R and string F."""
     s, c, d, tap = f"xtrim_s{k}", f"xtrim_c{k}", f"xtrim_d{k}", ("10", "20", "40", "80")[k]
-    return [pmos(s, "vbu", "vdda", 0.5, 10), pmos(c, "vbc", s, 0.5, 2), pmos(c, f"t{k}", "vdda", 0.3, 0.45),
-            pmos(d, f"t{k}b", c, 0.5, 0.45), pmos(f"r{tap}", "selr", d, 0.5, 0.45), pmos(f"f{tap}", "self", d, 0.5, 0.45)]
+    sources = [pmos(s, "vbu", "vdda", 0.5, 10), pmos(c, "vbc", s, 0.5, 2), pmos(c, f"t{k}", "vdda", 0.3, 0.45),
+               pmos(d, f"t{k}b", c, 0.5, 0.45)]
+    return sources, [nmos(d, "selr", f"r{tap}", 0.5, 0.45), nmos(d, "self", f"f{tap}", 0.5, 0.45)]
+
+
+def trim_row(strings):
+    """Each cell's PMOS in an n-well island and its steering pair beside its taps, on the substrate between islands
+    (cell 0 ends at its taps, the others start there). Islands keep the comparator's NMOS row spacing: devices 1.5 um
+    inside the ring, 2.2 um from an NMOS to the ring. Returns the row and the islands' ring x spans."""
+    groups, islands, x = [], [], 0.0
+    for k, tap in enumerate(("10", "20", "40", "80")):
+        middle = sum(strings.spans[f"f{tap}"] + strings.spans[f"r{tap}"]) / 4
+        sources, steering = trim_cell(k)
+        if k == 0:
+            sources = [pmos_dummy(0.5, 0.45)] + sources
+            x_n = middle - width(steering) + Mos.GAP
+            x_p = x_n - 2.2 - 1.5 - width(sources) + Mos.GAP
+            groups += [(x_p, sources), (x_n, steering)]
+            x = x_n + width(steering)
+        else:
+            sources = sources[::-1] + ([pmos_dummy(0.5, 0.45)] if k == 3 else [])
+            x_n = max(x, middle - 1.0)
+            x_p = x_n + width(steering) - Mos.GAP + 2.2 + 1.5
+            groups += [(x_n, steering[::-1]), (x_p, sources)]
+            x = x_p + width(sources) - Mos.GAP + 1.5 + 2.2
+        islands.append((x_p - 1.5, x_p + width(sources) - Mos.GAP + 1.5))
+    return Row(*groups), islands
 
 
 def pmos_dummy(w, l):
@@ -308,17 +333,9 @@ def nmos_dummy(w, l):
 
 
 def main():
-    # the trim cells over the strings: each steering pair next to its taps (cell 0 ends there, the others start there)
-    strings = strings_row(18.0)
-    groups, x = [], 0.0
-    for k, tap in enumerate(("10", "20", "40", "80")):
-        middle = sum(strings.spans[f"f{tap}"] + strings.spans[f"r{tap}"]) / 4
-        cell = trim_cell(k) if k == 0 else trim_cell(k)[::-1]
-        x = middle - width(cell) + Mos.GAP if k == 0 else max(x, middle - 1.0)
-        groups.append((x, cell))
-        x += width(cell)
-    dummy = pmos_dummy(0.5, 0.45)
-    trim = Row((groups[0][0] - width([dummy]), [dummy]), *groups, (x, [pmos_dummy(0.5, 0.45)]))
+    # the trim cells over the strings
+    strings = strings_row(22.0)
+    trim, islands = trim_row(strings)
 
     # THE COMPARATOR: its PMOS row above one channel and its NMOS row below, each net's terminals close in x
     na, n1, n2, n3, n4, n5, tail, st, sl, ss = ("xcmp_" + net for net in "na n1 n2 n3 n4 n5 tail st sl ss".split())
@@ -348,12 +365,15 @@ def main():
     # STACK, from the bottom; each ring lies 1.2 um or more from its devices, and its ties face a channel
     strings.place(0.5, 1)
     ch1 = Channel(strings, trim, strings.top + 0.5)
-    trim.place(ch1.top + 1.2 + trim.height, -1)
-    well_a = ring(-2.0, ch1.top - 0.4, trim.right + 2.0, trim.top + 1.6, False)
-    tie(trim, "vdda", -1.0, well_a[1] + 0.2)
+    trim.place(ch1.top + 2.4 + trim.height, -1)  # island wells 0.7 um clear of the substrate ring
+    sub_a = ring(-2.0, ch1.top - 0.4, trim.right + 3.6, trim.top + 3.0, True)
+    tie(trim, "vss", -1.0, sub_a[1] + 0.2)
+    for left, right in islands:
+        island = ring(left, trim.bottom - 0.7, right, trim.top + 0.9, False)
+        tie(trim, "vdda", left + 0.7, island[1] + 0.2)
     ch1.wire()
 
-    nrow.place(well_a[3] + 1.0 + 0.8 + 3.0, 1)
+    nrow.place(sub_a[3] + 1.0 + 0.8 + 3.0, 1)
     core = Channel(nrow, prow, nrow.top + 2.6)
     prow.place(core.top + 1.2 + prow.height, -1)
     right = max(prow.right, xpt.right) + 2.0
@@ -370,7 +390,7 @@ def main():
     core.wire()
     ch3.wire()
 
-    rect(TGO, -3.5, well_a[1] - 1.5, right + 1.5, well_b[3] + 1.5)
+    rect(TGO, -3.5, sub_a[1] - 1.5, right + 1.5, well_b[3] + 1.5)
     spines(-4.5)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     lib.write_gds(OUT)

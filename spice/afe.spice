@@ -20,9 +20,9 @@ xdlf vdda inp_lo vbu vbc lf0_a lf1_a lf2_a lf3_a lf4_a lf5_a lf6_a lf0b_a lf1b_a
 * COMPARATOR CORES
 * trim bit 4 picks the string: clear steers to R, set to F
 xchi vdda dvdd vss vfb vref inp_hi inn_hi chi pd_a pdb_a vbp vbu vbc th0_a th1_a th2_a th3_a
-+ th0b_a th1b_a th2b_a th3b_a th4_a th4b_a cmp_core
++ th0b_a th1b_a th2b_a th3b_a th4b_a th4_a cmp_core
 xclo vdda dvdd vss vfb vref inp_lo inn_lo out_lo pd_a pdb_a vbp vbu vbc tl0_a tl1_a tl2_a tl3_a
-+ tl0b_a tl1b_a tl2b_a tl3b_a tl4_a tl4b_a cmp_core
++ tl0b_a tl1b_a tl2b_a tl3b_a tl4b_a tl4_a cmp_core
 
 * PD HOLD ON THE HI OUTPUT
 * cmp reads 0 in pd, and hi must read 1 so that pd decodes as hold

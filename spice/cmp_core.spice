@@ -11,8 +11,8 @@ xsf vfb inp f10 f20 f40 f80 vss string
 xsr vref inn r10 r20 r40 r80 vss string
 
 * TRIM INJECTOR
-* selr low steers to string R, self low to string F
-xtrim vdda vbu vbc t0 t1 t2 t3 t0b t1b t2b t3b selr self r10 r20 r40 r80 f10 f20 f40 f80 trim
+* selr high steers to string R, self high to string F
+xtrim vdda vss vbu vbc t0 t1 t2 t3 t0b t1b t2b t3b selr self r10 r20 r40 r80 f10 f20 f40 f80 trim
 
 * COMPARATOR
 xcmp vdda dvdd vss inp inn out pd pdb vbp cmp
