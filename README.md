@@ -13,25 +13,25 @@ rovtrack is a window-tracking ADC, hard IP on IHP SG13G2, for the digitally cont
 
 ## Results
 
-The figures below come from ngspice with the kit's models. The comparator core (one comparator, its two strings and its trim injector) is drawn by layout/cmp_core.py and extracted (C only), and every afe bench runs on that extracted core; the other blocks are schematics with estimated wire loads between them. The real-number model is not built. Unless the run column says otherwise, a figure is from the clean-clone CI run at commit 0928d28, `signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`.
+The figures below come from ngspice with the kit's models. The comparator core (one comparator, its two strings and its trim injector) is drawn by layout/cmp_core.py and extracted (C only), and every afe bench runs on that extracted core; the other blocks are schematics with estimated wire loads between them. The real-number model is not built. Unless the run column says otherwise, a figure is from the clean-clone CI run at commit 23e23f6, `signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
 | func_tt, func | track.err_lsb | 1 LSB | 0.62 | 0.41 | 0.23 | extracted core | track |
-| resp_normal | response.t_ns | 300 ns | 161.2 | 158.6 | 161.8 | extracted core | response |
-| resp_lp | response_lp.t_ns | 2500 ns | 595 | 571 | 601 | extracted core | response_lp |
+| resp_normal | response.t_ns | 300 ns | 161.7 | 159.1 | 162.3 | extracted core | response |
+| resp_lp | response_lp.t_ns | 2500 ns | 595 | 572 | 602 | extracted core | response_lp |
 | power_normal | power.normal_uw | 70 µW | 42.7 | | | extracted core | power |
 | power_lp | power.lp_uw | 20 µW | 14.6 | | | extracted core | power |
-| offset_trimmed | trim.offset_mv | 2 mV | 1.08 | 1.01 | 1.06 | extracted core | trim (afe_signal, lines held at vdda levels), worst of 30 samples |
-| offset_untrimmed (reported) | trim.untrimmed_mv | | 4.27 | | | extracted core | trim (afe_signal), worst of 30 samples |
+| offset_trimmed | trim.offset_mv | 2 mV | 1.04 | 1.01 | 1.05 | extracted core | trim (afe_signal, lines held at vdda levels), worst of 30 samples |
+| offset_untrimmed (reported) | trim.untrimmed_mv | | 4.70 | | | extracted core | trim (afe_signal), worst of 30 samples |
 | wake | wake.t_ns | 3000 ns | 1990.0 | 1989.8 | 1990.0 | extracted core | wake |
 | dnl | dnl.dnl_lsb | 0.9 LSB | 0.36 | | | extracted core | dnl (afe_signal, without the level shifters), worst of 30 samples |
 | lsb_temp (reported) | dnl.lsb_mv | | 5.107 | 5.544 | 4.687 | extracted core | dnl |
-| core_response | core.t_ns | 300 ns | 155.7 | 151.4 | 158.1 | extracted (the drawn core alone) | core |
+| core_response | core.t_ns | 300 ns | 156.3 | 152.0 | 158.6 | extracted (the drawn core alone) | core |
 | unit_kick (own row) | track.kick_err_lsb | 1 LSB | 0.10 | 0.36 | 0.13 | extracted core | track |
 | kick_code (own row) | track.kick_code_diff | 0 | 0 | 0 | 0 | extracted core | track |
 | lock_window (own row) | track.lock_excess_lsb | 0.25 LSB | 0.12 | 0 | 0 | extracted core | track |
-| kick residual (reported) | kick.kick_hi_lsb | | 0.087 | 0.040 | 0.147 | extracted core | kick, `signoff sim` (ss_cold: the crossing run) |
+| kick residual (reported) | kick.kick_hi_lsb | | 0.087 | 0.040 | 0.147 | extracted core | kick, `signoff sim` before the NMOS trim steering pair went in (ss_cold: the crossing run) |
 
 signoff's own table calls every rovtrack row "met on the schematic", while the cells.spice of each of its runs holds the extracted cmp_core with its 618 wiring capacitors. The wake time is set by the control's 4-cycle blanking. What is still unmet or not built is listed in signoff/pending, which CI prints.
 
@@ -52,7 +52,7 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 | `make layout` | draws the comparator core into build/gds/cmp_core.gds |
 | `make crossings` | the block benches at the crossings of the supply, temperature and process ranges, outside CI (doc/notes/crossings.md) |
 
-CI (`.ci/run`) installs what it uses, builds the control and the layout, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone at commit 0928d28 it took 14 min 27 s of wall time and 108 CPU minutes on 8 cores, within the budget of 150 CPU minutes and 30 minutes, and ended with SIGNOFF PASS for cmp_core and SIGNOFF OPEN for rovtrack: 13 of its 18 rows were met, and the five that fail (the model, the logic bench and the flow) are on the pending list. Track, trim, response and response_lp are still over their own budgets a run (doc/notes/bench-cpu.md).
+CI (`.ci/run`) installs what it uses, builds the control and the layout, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone at commit 23e23f6 it took 11 min 37 s of wall time and 85 CPU minutes on 8 cores, within the budget of 150 CPU minutes and 30 minutes, and ended with SIGNOFF PASS for cmp_core and SIGNOFF OPEN for rovtrack: 13 of its 18 rows were met, and the five that fail (the model, the logic bench and the flow) are on the pending list. Trim, response and response_lp are still over their own budgets a run at ss_cold (doc/notes/bench-cpu.md).
 
 ## Layout of the repository
 

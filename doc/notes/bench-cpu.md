@@ -4,6 +4,42 @@ The CPU table of the plan budgets about 130 CPU minutes for the whole clean-clon
 
 ## Measured runs
 
+The clean-clone CI run at 23e23f6 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine) passed in 11 min 37 s of wall time and 85 CPU minutes (5084 s user and 32 s system, from `/usr/bin/time` around the whole run), within 150 CPU minutes and 30 minutes on 8 cores. cmp_core ended SIGNOFF PASS, and rovtrack SIGNOFF OPEN with 13 of 18 rows met and the five others pending.
+
+Each run is one ngspice thread, timed as the span from its deck to the end of its log in build/signoff, with up to eight runs sharing the eight cores; the run times add up to 84 minutes.
+
+| bench | runs | budget a run | CI, tt | CI, ss_cold | CI, ff_hot | CI total (min) | at ss_cold beside 0 to 2 other runs |
+|---|---|---|---|---|---|---|---|
+| track | 3 | 8 min | 562 s | 404 s | 568 s | 25.6 | 387 s |
+| response | 3 | 2 min | 180 s | 140 s | 164 s | 8.1 | 117 s |
+| response_lp | 3 | 3 min | 177 s | 198 s | 139 s | 8.5 | 183 s |
+| power | 1 | 1 min | 9 s | | | 0.2 | |
+| wake | 3 | 1 min | 67 s | 56 s | 69 s | 3.2 | |
+| trim | 90 | 15 s | 20.4 s mean, 27 s max | 17.6 s mean, 21 s max | 18.8 s mean, 25 s max | 28.4 | 15.8 s (nominal, ngspice alone) |
+| dnl | 33 | 30 s | 17.9 s mean, 20 s max (31 runs) | 16 s | 17 s | 9.8 | |
+| core (cmp_core) | 3 | 2 min with DRC, LVS and extraction | | | | under 1 | |
+
+At ss_cold, track, dnl, wake, power and the core are within their budgets a run. Trim (15.8 s alone, 17.6 s mean in CI, against 15 s), response (117 s alone but 140 s in CI, against 2 min) and response_lp (183 s alone, 198 s in CI, against 3 min) are not, and stay under bench_cpu in signoff/pending.
+
+## What changed the times after 0928d28
+
+Each time below is `signoff sim signoff/rovtrack.toml BENCH --corner ss_cold` (or ngspice on the deck that it writes) on the 8-core machine beside zero to two other runs, against the CI run at 0928d28 with eight runs at once.
+
+- trim: the held offsets take KLU at the cold corner, and the search at 27 °C takes Sparse (`option sparse` before it, benches/lib/solver.ctl after it). The nominal ss_cold run fell from 40 s to 15.8 s of ngspice time with the same figures to the last printed digit. The 90 deck files of the clean-clone CI run at d17b38c were rerun with this change: all 30 ss_cold samples gave the same trim codes, offset and untrimmed offset as Sparse, in 18.7 s mean with eight runs at once. KLU through the whole run had put 2 of 30 ss_cold samples on wrong codes, so the search at 27 °C keeps Sparse. At tt and ff_hot KLU for the held offsets saved little (18.9 s and 17.8 s mean with eight at once), and one tt sample stopped with it ("Timestep too small" at node ibias in the held search), so those corners keep Sparse. In the nominal ss_cold run the time now goes into 12 fallbacks to gmin stepping: the two operating points from zero at -40 °C, the five `op`s of the search at 27 °C (5 s of the 15.8), the two coarse crossings, two fine crossings and the change to lp.
+- track: the deck runs at `reltol=3e-4` instead of 1e-4, 387 s at ss_cold with every decision the same as at 1e-4 (track-timepoints.md). 1e-3 was faster but changed decisions at tt.
+- response_lp: the hold of each step is 2.6 µs, just over the 2.5 µs limit, instead of twice the limit, and the settle 500 ns instead of 1 µs, so a case's transient covers 8.3 µs instead of 16 µs. At ss_cold the run took 183 s, with the steps' times within 0.2 ns of the longer holds (571.195 ns against 571.32 ns). With the 1 µs settle, the five transients took 125 s of the run and the edge searches 58 s.
+- response: 117 s at ss_cold alone with no change, within its 2 min; the 126 s of the CI run came with eight runs at once.
+
+Tried and dropped in this round:
+
+- response_lp with KLU and a maximum step of 20 ns or 10 ns at ss_cold: both stopped with "Timestep too small" at node ibias (at 1.29 µs and 6.58 µs).
+- response_lp at `reltol=1e-3`: the transient's operating point of the code +40 case failed.
+- trim with a clear margin of 0.4 mV instead of 1 mV: 46 fewer analyses, one more fallback (a fine crossing in lp), the same 15.8 s.
+- trim's five search steps as points of one `.dc` at 27 °C: each code change still fell back, and the search took 5.9 s instead of 5.0 s.
+- trim at `reltol=1e-3`: 8% faster at ss_cold and 4% at tt over 60 runs, with the same figures within 11 nV, not taken after the tracking run showed that 1e-3 can change a decision.
+
+## The run at 0928d28
+
 The clean-clone CI run at 0928d28 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine) passed in 14 min 27 s of wall time and 108 CPU minutes (6436 s user and 32 s system, from `/usr/bin/time` around the whole run). Both are within the bounds of 150 CPU minutes and 30 minutes on 8 cores.
 
 Each run below is one ngspice thread, timed as the span from its deck to the end of its log in build/signoff, with up to eight runs sharing the eight cores. The last column is `signoff sim ... --samples 0` at ss_cold on a machine shared with two or three other runs.
@@ -75,4 +111,4 @@ A lower pivot threshold was tried as well. With `.option pivtol=1e-18` the defau
 
 ## Attempts
 
-These are CPU budgets of the plan, not locked limits. dnl has had six recorded attempts (a `.dc` sweep, an `op` a code, the `.dc` sweep with rshunt and KLU, held cascode drains in the off cells, the DAC-path deck, and the ordered decode, which meets the budget), trim five (a `.dc` over the trim code, the `op` bisection, the held drains, the stepped held search, and the signal path), response five (the last, afe_signal, failed at ss_cold and was dropped), track four (xtrtol and a longer step, track-timepoints.md, then KLU, then the clock without its buffer, which was dropped, then KLU at every corner and unbuffered static pins, both dropped), wake two (KLU, then the stopped clock, which meets the budget) and power one (the maximum step). Track, trim, response and response_lp stay over their budgets a run and are listed as bench_cpu in signoff/pending.
+These are CPU budgets of the plan, not locked limits. dnl has had six recorded attempts (a `.dc` sweep, an `op` a code, the `.dc` sweep with rshunt and KLU, held cascode drains in the off cells, the DAC-path deck, and the ordered decode, which meets the budget), trim nine (a `.dc` over the trim code, the `op` bisection, the held drains, the stepped held search, the signal path, KLU for the held offsets at the cold corner, a smaller clear margin, the search as one `.dc`, and reltol 1e-3), response five (the last, afe_signal, failed at ss_cold and was dropped), response_lp eight (those five, then KLU with a longer step, reltol 1e-3, and the shorter hold), track six (xtrtol and a longer step, track-timepoints.md, then KLU, then the clock without its buffer, which was dropped, then KLU at every corner and unbuffered static pins, both dropped, then reltol 1e-3, dropped, and 3e-4, which meets the budget), wake two (KLU, then the stopped clock, which meets the budget) and power one (the maximum step). Trim, response and response_lp stay over their budgets a run at ss_cold and are listed as bench_cpu in signoff/pending.

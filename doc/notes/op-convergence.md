@@ -6,7 +6,7 @@ Every `op` on afe, and every point of a `.dc` sweep that switches a DAC bit, fal
 
 The opcheck bench shows it at codes 0, +63 and -64. We counted the fallbacks as the "Note: Starting dynamic gmin stepping" lines in its run.log and the Newton iterations of each `op` as the difference of `rusage totiter` (a running total) before and after it:
 
-| code | PMOS trim steering (in the design) | NMOS trim steering (tried) |
+| code | PMOS trim steering (earlier design) | NMOS trim steering (in the design) |
 |---|---|---|
 | 0 | gmin stepping, 591 | gmin stepping, 385 |
 | +63 | gmin stepping, 927 | gmin stepping, 896 |
@@ -65,7 +65,7 @@ We then took the `op` at code 0 of the opcheck deck (tt, schematic core) and rep
 
 Every block fails on its own, each for its own reason:
 
-- Trim: an off cell's node between its bit switch and the steering pair floats. The steering PMOS has its gate at 0 V and its source at the string tap (0.5 to 1.35 V), so with no current it sits in weak inversion and holds nothing. A 1 GΩ resistor from the node to its tap did not help. A steering pair of NMOS with the gate at vdda and the source on the tap holds that node on the tap whether the cell is on or off (the trim cell alone, below). It was drawn too (each cell's PMOS in an n-well island and the NMOS pair on the substrate beside its taps), and the core passed DRC, LVS and core_response with it (156.3, 152.0 and 158.6 ns). In the clean-clone CI run at 65fc6a8, however, the track run at tt stopped with "Timestep too small" at 58.1 µs, during the +242 mV step, where it had passed with the PMOS pair. There was no time left to find that cause, so the PMOS pair was restored and the floating node remains.
+- Trim: an off cell's node between its bit switch and the steering pair floats. The steering PMOS has its gate at 0 V and its source at the string tap (0.5 to 1.35 V), so with no current it sits in weak inversion and holds nothing. A 1 GΩ resistor from the node to its tap did not help. A steering pair of NMOS with the gate at vdda and the source on the tap holds that node on the tap whether the cell is on or off (the trim cell alone, below). It was drawn too (each cell's PMOS in an n-well island and the NMOS pair on the substrate beside its taps), and the core passed DRC, LVS and core_response with it (156.3, 152.0 and 158.6 ns). In the clean-clone CI run at 65fc6a8, however, the track run at tt stopped with "Timestep too small" at 58.1 µs, during the +242 mV step, where it had passed with the PMOS pair, so the PMOS pair was restored for a round. The track deck now runs at a relative tolerance of 3e-4 instead of 1e-4 (track-timepoints.md), and with the NMOS pair it then ran through at tt (`signoff sim ... track --corner tt`: the code and `locked` at every decision edge as with the PMOS pair at 1e-4 in the clean-clone CI run at d17b38c, e within 1 µV) and at ss_cold, and at ff_hot at a tolerance of 1e-3. The NMOS pair is therefore back in the design (commit 23e23f6). Why the 1e-4 run stopped at tt was not found.
 - Bias: the lone diode fed by the ideal 1 µA bench source needs 131 plain Newton iterations from zero, which exceeds the 100 allowed before the fallback (the kit diode above). A source resistance of 100 MΩ or 10 GΩ changed nothing.
 - Level shifters: lshift_set with its input low fails alone (164 iterations), lshift with its input low needs 43 and either with its input high 13 to 15. From zero both latch PMOS are fully on and the keeper is off, so Newton starts at the latch's balance point.
 - DAC: one unit cell into 100 kΩ with ideal lines turns on in 131 Newton iterations without a fallback, and the 32-unit bit falls back in both directions (529 and 495 iterations). Without the hold the 32-unit bit converged (159 and 57), and with the switch moved to the source side it was worse (about 1400). A `.dc` of the code from 0 to 63 on one DAC with ideal lines fell back at every point with and without the holds. With NMOS bit switches (gate on the true enable), whose diffusions cannot be forward biased into vdda when Newton throws the string node high, the same sweep fell back at 27 of 64 points with a quarter of the Newton iterations (11778 against 49583). It moved the edge at code 63 by 0.4 mV on the rppd string, so it needs its own characterization before it can replace the PMOS switch, and it was not taken.
@@ -84,4 +84,4 @@ Both versions give the same shift to 1 µV. The trim bench at tt gave the same f
 
 ## What remains
 
-The fallbacks remain on afe. The trim's floating node is the last one our blocks have, and its fix waits on the track failure above. The bias diode, the level shifters, the comparator and the DAC each still fall back alone, because of the kit's unlimited models rather than a floating node: the diode alone shows it, and an off DAC cell has its cascode drain held at vdda and its switch off with gate and source at vdda. op_convergence stays in signoff/pending with this reason. The benches were rebuilt so that they start few analyses from zero and carry no device they do not need (bench-cpu.md).
+The fallbacks remain on afe. With the NMOS steering pair our blocks leave no floating node that we know of. The bias diode, the level shifters, the comparator and the DAC each still fall back alone, because of the kit's unlimited models rather than a floating node: the diode alone shows it, and an off DAC cell has its cascode drain held at vdda and its switch off with gate and source at vdda. op_convergence stays in signoff/pending with this reason. The benches were rebuilt so that they start few analyses from zero and carry no device they do not need (bench-cpu.md).

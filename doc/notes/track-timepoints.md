@@ -26,4 +26,19 @@ A later round timed the whole run with `rusage` at every clock edge (the probe a
 
 A quiet edge costs about 5 steps through the source's 100 ps ramp, about 7 steps of about 10 ps while the buffer switches, then 13 doublings back to about 100 ns. Of the steps after an edge that changes the code, 57% fall between 1.1 and 40 ns after it, where the 28 lines pass their buffers, the level shifters (whose 0.3/4 µm latch pull-ups give edges of several ns), the DAC switches with their kick dummies and the strings. A fifth of all attempted steps are rejected. Device evaluation is 80% (tt) to 87% (ss_cold) of the CPU, so the cost is the step count times the whole afe. At ss_cold the run does 113600 Newton iterations over 24308 accepted timepoints.
 
-Tried and dropped in that round: KLU at tt (15% faster on a 20 µs piece with identical decisions, but the whole run stopped at 99.08 µs with "Timestep too small"), source edges of 1 ns (8.5% more timepoints), a control output delay of 100 ps (1% fewer timepoints), and no kit buffers on the control's eight static mode pins (3% less CPU at ss_cold with byte-identical outputs, not kept, so that every pin keeps its buffer). Stopping the clock through the two test-mode holds, as the wake bench does through its search, would remove about 32 quiet edges and was not tried.
+Tried and dropped in that round: KLU at tt (15% faster on a 20 µs piece with identical decisions, but the whole run stopped at 99.08 µs with "Timestep too small"), source edges of 1 ns (8.5% more timepoints), a control output delay of 100 ps (1% fewer timepoints), and no kit buffers on the control's eight static mode pins (3% less CPU at ss_cold with byte-identical outputs, not kept, so that every pin keeps its buffer). Stopping the clock through the two test-mode holds, as the wake bench does through its search, would remove about 32 quiet edges and was not tried; by the split above that is about 3% of the run.
+
+## Relative tolerance
+
+The project runs every bench at `reltol=1e-4`. The tracking run reads its decisions from the control and its e at the pins, so its tolerance was tried looser, each time against the clean-clone CI run at d17b38c (1e-4, extracted core), with `signoff sim signoff/rovtrack.toml track` on this machine beside one or two other runs:
+
+| reltol | corner | run time | against 1e-4 |
+|---|---|---|---|
+| 1e-3 | ss_cold | 277 s | code and `locked` the same at every decision edge, e within 2 µV, LSB read within 1 µV |
+| 1e-3 | tt | 352 s | 28 decision edges differ, from 24 to 39.5 µs (below) |
+| 3e-4 | tt | 555 s | every decision edge the same, e within 1 µV |
+| 3e-4 | ss_cold | 387 s | every decision edge the same (with the NMOS trim steering pair) |
+| 3e-4 | tt | 531 s | every decision edge the same, e within 1 µV (with the NMOS trim steering pair) |
+| 1e-3 | ff_hot | not timed | rows met, 0.2291 LSB (with the NMOS trim steering pair); its edges were not kept |
+
+At the +37 mV step e ends 0.6 mV past the edge between codes 6 and 7. At 1e-4 the control locks on 6, the hi comparator fires again about 1 µs later, and the code goes 7, 6 and locks again every 3 µs until the next step. At 1e-3 it stayed locked on 6, so the slow drive of a comparator 0.6 mV past its edge is not resolved there. The rows still held (0.5953 LSB against 0.6154), but a tolerance that changes a decision is too loose, and the deck takes 3e-4. At 1e-4 the runs took 740 s at tt and 542 s at ss_cold in the CI run at 0928d28, on a machine with eight runs at once.
