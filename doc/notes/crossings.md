@@ -4,7 +4,7 @@ The locked corners pair slow transistors with cold, low supply and high rppd, an
 
 ## How they were run
 
-The circuits are those of commit f7342e9. spice/ and the existing benches did not change from it up to 018d70a, while the runs went on. The response at sf_cold_3v0 and the second kick runs at tt, ss_cold and ss_bcs_cold ran later on the same circuits, the kick runs with the AC measure of tau. Every case is one `signoff sim benches/crossings.toml BENCH --corner C --samples 0`, and `make -j2 -k crossings` runs the whole set into build/crossings, prints each case's figures and fails when a run fails. benches/crossings.toml sits outside signoff/ and includes no limits file, because `signoff sim` runs without one, so the figures below were compared with signoff/rovtrack.limits.toml by hand. The trim injector's steering pair has since become NMOS (commit 23e23f6), and the crossings were not run again with it.
+The circuits are those of commit f7342e9. spice/ and the existing benches did not change from it up to 018d70a, while the runs went on. The response at sf_cold_3v0 and the second kick runs at tt, ss_cold and ss_bcs_cold ran later on the same circuits, the kick runs with the AC measure of tau. Every case is one `signoff sim benches/crossings.toml BENCH --corner C --samples 0`, and `make -j2 -k crossings` runs the whole set into build/crossings, prints each case's figures and fails when a run fails. benches/crossings.toml sits outside signoff/ and includes no limits file, because `signoff sim` runs without one, so the figures below are set against the rows of signoff/rovtrack.limits.toml in the tables here, not by signoff. The trim injector's steering pair has since become NMOS (commit 23e23f6), and the crossings were not run again with it.
 
 All figures come from ngspice with the kit's models. The blocks are schematics except cmp_core, which is the C-only extraction of build/gds/cmp_core.gds in every bench that holds it (core, response, trim, power, kick, powerup). cmp.sp drives the schematic comparator spice/cmp.spice alone. There are no mismatch samples, so the trim runs show the search and the held offset of the nominal part only.
 
