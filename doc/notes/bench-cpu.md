@@ -36,6 +36,7 @@ Tried and dropped in this round:
 - response_lp at `reltol=1e-3`: the transient's operating point of the code +40 case failed.
 - trim with a clear margin of 0.4 mV instead of 1 mV: 46 fewer analyses, one more fallback (a fine crossing in lp), the same 15.8 s.
 - trim's five search steps as points of one `.dc` at 27 °C: each code change still fell back, and the search took 5.9 s instead of 5.0 s.
+- response with a hold of 320 ns, just over its 300 ns limit, instead of 600 ns: 113 s at ss_cold against 117 s, but the lo step's time moved by 0.5 ns (159.586 ns against 159.105 ns in CI), since the lo comparator had less time to recover from the hi step, so the hold stays at 600 ns.
 - trim at `reltol=1e-3`: 8% faster at ss_cold and 4% at tt over 60 runs, with the same figures within 11 nV, not taken after the tracking run showed that 1e-3 can change a decision.
 
 ## The run at 0928d28
