@@ -21,6 +21,8 @@ save sfb0 epin half out_hi out_lo
 set settle = 500e-9
 set hold = 600e-9
 set tstep = 5e-9
+* fine edge search: 20 uV steps; 40 uV saved nothing here (116 s against 117 s at ss_cold)
+set fine_step = 20e-6
 .include "$ROOT/benches/lib/response.ctl"
 .endc
 .end

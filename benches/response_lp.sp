@@ -24,6 +24,11 @@ set settle = 500e-9
 set hold = 2.6e-6
 set tstep = 20e-9
 
+* fine edge search: 40 uV steps, so an edge is found to within about 20 uV, under 0.7% of the
+* 3 mV overdrive; at ss_cold the run took 155 s against 183 s with 20 uV steps, and the response
+* moved from 571.2 to 572.3 ns
+set fine_step = 40e-6
+
 * 5 ns with KLU, which stopped at the first out_hi edge with steps of 20 and 40 ns at tt
 if $temp < 0
   set tstep = 5e-9

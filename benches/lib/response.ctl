@@ -100,10 +100,11 @@ foreach vtag 075 050 100
         end
 
         * FINE EDGE SEARCH
-        * One rising sweep takes both edges. A lo edge found rising sits above the falling one by any
+        * In steps of fine_step, set by the deck: the bit crosses half of dvdd within one step, so
+        * an edge is found to within about half a step. One rising sweep takes both edges. A lo edge found rising sits above the falling one by any
         * hysteresis, so the lo step loses that much of its overdrive and the error counts against it.
         if $bounds = 1
-          dc vsfb $&sa $&sb 20e-6
+          dc vsfb $&sa $&sb $fine_step
           let ehi = -1
           let elo = -1
           let shi = -1

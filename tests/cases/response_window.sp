@@ -49,6 +49,7 @@ save sfb0 epin half out_hi out_lo
 set settle = 500e-9
 set hold = 600e-9
 set tstep = 5e-9
+set fine_step = 20e-6
 .include "$ROOT/benches/lib/response.ctl"
 .endc
 .end

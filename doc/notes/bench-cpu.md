@@ -28,6 +28,7 @@ Each time below is `signoff sim signoff/rovtrack.toml BENCH --corner ss_cold` (o
 - trim: the held offsets take KLU at the cold corner, and the search at 27 °C takes Sparse (`option sparse` before it, benches/lib/solver.ctl after it). The nominal ss_cold run fell from 40 s to 15.8 s of ngspice time with the same figures to the last printed digit. The 90 deck files of the clean-clone CI run at d17b38c were rerun with this change: all 30 ss_cold samples gave the same trim codes, offset and untrimmed offset as Sparse, in 18.7 s mean with eight runs at once. KLU through the whole run had put 2 of 30 ss_cold samples on wrong codes, so the search at 27 °C keeps Sparse. At tt and ff_hot KLU for the held offsets saved little (18.9 s and 17.8 s mean with eight at once), and one tt sample stopped with it ("Timestep too small" at node ibias in the held search), so those corners keep Sparse. In the nominal ss_cold run the time now goes into 12 fallbacks to gmin stepping: the two operating points from zero at -40 °C, the five `op`s of the search at 27 °C (5 s of the 15.8), the two coarse crossings, two fine crossings and the change to lp.
 - track: the deck runs at `reltol=3e-4` instead of 1e-4, 387 s at ss_cold with every decision the same as at 1e-4 (track-timepoints.md). 1e-3 was faster but changed decisions at tt.
 - response_lp: the hold of each step is 2.6 µs, just over the 2.5 µs limit, instead of twice the limit, and the settle 500 ns instead of 1 µs, so a case's transient covers 8.3 µs instead of 16 µs. At ss_cold the run took 183 s, with the steps' times within 0.2 ns of the longer holds (571.195 ns against 571.32 ns). With the 1 µs settle, the five transients took 125 s of the run and the edge searches 58 s.
+- response_lp: the fine edge search steps 40 µV instead of 20 µV (`fine_step`, set by each response deck), so an edge is found to within about 20 µV, under 0.7% of the 3 mV overdrive. At ss_cold the run fell from 183 s to 155 s, and the response moved from 571.2 ns to 572.3 ns. The normal response deck keeps 20 µV, where 40 µV took 116 s against 117 s.
 - response: 117 s at ss_cold alone with no change, within its 2 min; the 126 s of the CI run came with eight runs at once.
 
 Tried and dropped in this round:
