@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A transient trim search on afe costs about 78 s a run, and the whole CI set 29 to 50 minutes on 8 cores.
      - serious
      - The trim and DNL benches are DC only, the track run is 110 µs, faults aim at short benches. Off DAC and trim cells hold their cascode drains.
-     - Partly met. Every `op` on afe still falls back to gmin stepping (opcheck bench). The cause is in the kit: its PSP103 and r3_cmc are compiled Verilog-A with no voltage limiting, and a lone kit diode on the 1 µA bench current falls back too (doc/notes/op-convergence.md). The trim cell's floating steering node is gone: the steering pair is NMOS (commit 23e23f6), which the track run takes at tt since its deck runs at reltol 3e-4. The trim and dnl benches run afe_signal without the level shifters, and the dnl decode moves holds and switches in order, so its sweep falls back only at its start and where a comparator crosses its trip (1 or 2 times a run instead of 42 to 74). Clean-clone CI at 23e23f6: 85 CPU minutes and 11 min 37 s on 8 cores, within 150 and 30 (doc/notes/bench-cpu.md). Listed as op_convergence and bench_cpu in signoff/pending.
+     - Partly met. Every `op` on afe still falls back to gmin stepping (opcheck bench). The cause is in the kit: its PSP103 and r3_cmc are compiled Verilog-A with no voltage limiting, and a lone kit diode on the 1 µA bench current falls back too (doc/notes/op-convergence.md). The trim cell's floating steering node is gone: the steering pair is NMOS (commit 23e23f6), which the track run takes at tt since its deck runs at reltol 3e-4. The trim and dnl benches run afe_signal without the level shifters, and the dnl decode moves holds and switches in order, so its sweep falls back only at its start and where a comparator crosses its trip (1 or 2 times a run instead of 42 to 74). Clean-clone CI at 9a01f44: 84 CPU minutes and 11 min 22 s on 8 cores, within 150 and 30 (doc/notes/bench-cpu.md). Listed as op_convergence and bench_cpu in signoff/pending.
    * - DR4
      - The shared 1 kΩ source moves the edges by (2k+1) x 0.05 mV, so a step to the nominal edge plus 3 mV at code +40 never trips hi.
      - moderate
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The CPU table did not close: the benches alone came to 168 CPU minutes, with faults, DRC, LVS, extraction and the build left out, against 150 minutes for the whole CI.
      - serious
      - Every item has a budget in the CPU table, about 130 CPU minutes in all.
-     - Partly met. Clean-clone CI at 23e23f6: 85 CPU minutes and 11 min 37 s on 8 cores, with faults, DRC, LVS, extraction and the build, within the whole budget. At ss_cold track (404 s in CI against 8 min), dnl, wake, power and the core are within their budgets a run; trim (15.8 s alone, 17.6 s mean in CI, against 15 s), response (117 s alone, 140 s in CI, against 2 min) and response_lp (183 s alone, 198 s in CI, against 3 min) are not (doc/notes/bench-cpu.md).
+     - Partly met. Clean-clone CI at 9a01f44: 84 CPU minutes and 11 min 22 s on 8 cores, with faults, DRC, LVS, extraction and the build, within the whole budget. At ss_cold track (397 s in CI against 8 min), response (119 s against 2 min), response_lp (168 s against 3 min), dnl, wake, power and the core are within their budgets a run; trim (15.8 s alone, 17.9 s mean in CI, against 15 s) is not (doc/notes/bench-cpu.md).
    * - DR19
      - The kick budget named a lone 64-unit move, but the control doubles its step, so a move from 0 to +63 switches 2 to 64 units one decision apart and leaves about 95 unit kicks at the next decision.
      - serious

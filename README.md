@@ -13,13 +13,13 @@ rovtrack is a window-tracking ADC, hard IP on IHP SG13G2, for the digitally cont
 
 ## Results
 
-The figures below come from ngspice with the kit's models. The comparator core (one comparator, its two strings and its trim injector) is drawn by layout/cmp_core.py and extracted (C only), and every afe bench runs on that extracted core; the other blocks are schematics with estimated wire loads between them. The real-number model is not built. Unless the run column says otherwise, a figure is from the clean-clone CI run at commit 23e23f6, `signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`.
+The figures below come from ngspice with the kit's models. The comparator core (one comparator, its two strings and its trim injector) is drawn by layout/cmp_core.py and extracted (C only), and every afe bench runs on that extracted core; the other blocks are schematics with estimated wire loads between them. The real-number model is not built. Unless the run column says otherwise, a figure is from the clean-clone CI run at commit 9a01f44, `signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
 | func_tt, func | track.err_lsb | 1 LSB | 0.62 | 0.41 | 0.23 | extracted core | track |
 | resp_normal | response.t_ns | 300 ns | 161.7 | 159.1 | 162.3 | extracted core | response |
-| resp_lp | response_lp.t_ns | 2500 ns | 595 | 572 | 602 | extracted core | response_lp |
+| resp_lp | response_lp.t_ns | 2500 ns | 596 | 572 | 602 | extracted core | response_lp |
 | power_normal | power.normal_uw | 70 µW | 42.7 | | | extracted core | power |
 | power_lp | power.lp_uw | 20 µW | 14.6 | | | extracted core | power |
 | offset_trimmed | trim.offset_mv | 2 mV | 1.04 | 1.01 | 1.05 | extracted core | trim (afe_signal, lines held at vdda levels), worst of 30 samples |
@@ -52,7 +52,7 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 | `make layout` | draws the comparator core into build/gds/cmp_core.gds |
 | `make crossings` | the block benches at the crossings of the supply, temperature and process ranges, outside CI (doc/notes/crossings.md) |
 
-CI (`.ci/run`) installs what it uses, builds the control and the layout, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone at commit 23e23f6 it took 11 min 37 s of wall time and 85 CPU minutes on 8 cores, within the budget of 150 CPU minutes and 30 minutes, and ended with SIGNOFF PASS for cmp_core and SIGNOFF OPEN for rovtrack: 13 of its 18 rows were met, and the five that fail (the model, the logic bench and the flow) are on the pending list. Trim, response and response_lp are still over their own budgets a run at ss_cold (doc/notes/bench-cpu.md).
+CI (`.ci/run`) installs what it uses, builds the control and the layout, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone at commit 9a01f44 it took 11 min 22 s of wall time and 84 CPU minutes on 8 cores, within the budget of 150 CPU minutes and 30 minutes, and ended with SIGNOFF PASS for cmp_core and SIGNOFF OPEN for rovtrack: 13 of its 18 rows were met, and the five that fail (the model, the logic bench and the flow) are on the pending list. Trim is still over its own budget a run at ss_cold (doc/notes/bench-cpu.md).
 
 ## Layout of the repository
 

@@ -4,22 +4,22 @@ The CPU table of the plan budgets about 130 CPU minutes for the whole clean-clon
 
 ## Measured runs
 
-The clean-clone CI run at 23e23f6 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine) passed in 11 min 37 s of wall time and 85 CPU minutes (5084 s user and 32 s system, from `/usr/bin/time` around the whole run), within 150 CPU minutes and 30 minutes on 8 cores. cmp_core ended SIGNOFF PASS, and rovtrack SIGNOFF OPEN with 13 of 18 rows met and the five others pending.
+The clean-clone CI run at 9a01f44 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine) passed in 11 min 22 s of wall time and 84 CPU minutes (4990 s user and 31 s system, from `/usr/bin/time` around the whole run), within 150 CPU minutes and 30 minutes on 8 cores. cmp_core ended SIGNOFF PASS, and rovtrack SIGNOFF OPEN with 13 of 18 rows met and the five others pending. The run before it, at 23e23f6 (the same circuits, response_lp with 20 µV edge steps), took 11 min 37 s and 85 CPU minutes.
 
-Each run is one ngspice thread, timed as the span from its deck to the end of its log in build/signoff, with up to eight runs sharing the eight cores; the run times add up to 84 minutes.
+Each run is one ngspice thread, timed as the span from its deck to the end of its log in build/signoff, with up to eight runs sharing the eight cores; the run times add up to 82 minutes.
 
 | bench | runs | budget a run | CI, tt | CI, ss_cold | CI, ff_hot | CI total (min) | at ss_cold beside 0 to 2 other runs |
 |---|---|---|---|---|---|---|---|
-| track | 3 | 8 min | 562 s | 404 s | 568 s | 25.6 | 387 s |
-| response | 3 | 2 min | 180 s | 140 s | 164 s | 8.1 | 117 s |
-| response_lp | 3 | 3 min | 177 s | 198 s | 139 s | 8.5 | 183 s |
+| track | 3 | 8 min | 568 s | 397 s | 579 s | 25.7 | 387 s |
+| response | 3 | 2 min | 153 s | 119 s | 151 s | 7.0 | 116 to 117 s |
+| response_lp | 3 | 3 min | 144 s | 168 s | 124 s | 7.3 | 155 s |
 | power | 1 | 1 min | 9 s | | | 0.2 | |
-| wake | 3 | 1 min | 67 s | 56 s | 69 s | 3.2 | |
-| trim | 90 | 15 s | 20.4 s mean, 27 s max | 17.6 s mean, 21 s max | 18.8 s mean, 25 s max | 28.4 | 15.8 s (nominal, ngspice alone) |
-| dnl | 33 | 30 s | 17.9 s mean, 20 s max (31 runs) | 16 s | 17 s | 9.8 | |
+| wake | 3 | 1 min | 67 s | 56 s | 65 s | 3.1 | |
+| trim | 90 | 15 s | 20.6 s mean, 27 s max | 17.9 s mean, 22 s max | 19.3 s mean, 25 s max | 28.9 | 15.8 s (nominal, ngspice alone) |
+| dnl | 33 | 30 s | 18.4 s mean, 21 s max (31 runs) | 16 s | 17 s | 10.0 | |
 | core (cmp_core) | 3 | 2 min with DRC, LVS and extraction | | | | under 1 | |
 
-At ss_cold, track, dnl, wake, power and the core are within their budgets a run. Trim (15.8 s alone, 17.6 s mean in CI, against 15 s), response (117 s alone but 140 s in CI, against 2 min) and response_lp (183 s alone, 198 s in CI, against 3 min) are not, and stay under bench_cpu in signoff/pending.
+At ss_cold, track, response, response_lp, dnl, wake, power and the core are within their budgets a run. Trim is not (15.8 s alone, 17.9 s mean in CI, against 15 s) and stays under bench_cpu in signoff/pending.
 
 ## What changed the times after 0928d28
 
@@ -113,4 +113,4 @@ A lower pivot threshold was tried as well. With `.option pivtol=1e-18` the defau
 
 ## Attempts
 
-These are CPU budgets of the plan, not locked limits. dnl has had six recorded attempts (a `.dc` sweep, an `op` a code, the `.dc` sweep with rshunt and KLU, held cascode drains in the off cells, the DAC-path deck, and the ordered decode, which meets the budget), trim nine (a `.dc` over the trim code, the `op` bisection, the held drains, the stepped held search, the signal path, KLU for the held offsets at the cold corner, a smaller clear margin, the search as one `.dc`, and reltol 1e-3), response five (the last, afe_signal, failed at ss_cold and was dropped), response_lp eight (those five, then KLU with a longer step, reltol 1e-3, and the shorter hold), track six (xtrtol and a longer step, track-timepoints.md, then KLU, then the clock without its buffer, which was dropped, then KLU at every corner and unbuffered static pins, both dropped, then reltol 1e-3, dropped, and 3e-4, which meets the budget), wake two (KLU, then the stopped clock, which meets the budget) and power one (the maximum step). Trim, response and response_lp stay over their budgets a run at ss_cold and are listed as bench_cpu in signoff/pending.
+These are CPU budgets of the plan, not locked limits. dnl has had six recorded attempts (a `.dc` sweep, an `op` a code, the `.dc` sweep with rshunt and KLU, held cascode drains in the off cells, the DAC-path deck, and the ordered decode, which meets the budget), trim nine (a `.dc` over the trim code, the `op` bisection, the held drains, the stepped held search, the signal path, KLU for the held offsets at the cold corner, a smaller clear margin, the search as one `.dc`, and reltol 1e-3), response seven (the fifth, afe_signal, failed at ss_cold and was dropped; then a 320 ns hold and 40 µV edge steps, both dropped; it is within its budget at 116 to 119 s), response_lp nine (those five, then KLU with a longer step, reltol 1e-3, the shorter hold, and 40 µV edge steps, which meet the budget), track six (xtrtol and a longer step, track-timepoints.md, then KLU, then the clock without its buffer, which was dropped, then KLU at every corner and unbuffered static pins, both dropped, then reltol 1e-3, dropped, and 3e-4, which meets the budget), wake two (KLU, then the stopped clock, which meets the budget) and power one (the maximum step). Trim stays over its budget a run at ss_cold and is listed as bench_cpu in signoff/pending.
