@@ -18,7 +18,7 @@ save sfb0 epin half out_hi out_lo
 
 * STEP TIMING
 * The hold is just over the 2.5 us limit, so a bit that is slow or never moves reads over the
-* limit, and it is over four times the slowest response seen (571 ns at ss_cold), which leaves
+* limit, and it is over four times the slowest response seen (602 ns at ff_hot), which leaves
 * the hi comparator recovered before the lo step
 set settle = 500e-9
 set hold = 2.6e-6

@@ -149,6 +149,12 @@ def test_response_edge_outside_the_search_range_fails(tmp_path, params):
     assert returncode != 0 or "t_ns" not in found or number(found, "t_ns") == HOLD_NS, output
 
 
+def test_response_without_a_fine_step_fails(tmp_path):
+    returncode, output = run_deck(tmp_path, "response_window.sp", {**WINDOW_WIDE, **NEVER}, [("set fine_step = 20e-6", "")])
+    assert returncode != 0
+    assert "t_ns" not in figures(output)
+
+
 # WAKE EDGE SEARCH
 
 RAMP_SLOPE = 14e-3 / 2e-6

@@ -1,4 +1,9 @@
 set overdrive = 3e-3
+if $?fine_step
+else
+  echo "the deck sets no fine_step for the fine edge search"
+  quit 1
+end
 * The outer vrefs take code 0 alone, because all nine codes cost about 2.5 times the run's CPU budget.
 set codes_mid = ( 0 40 -40 )
 set codes_edge = ( 0 )
@@ -101,8 +106,9 @@ foreach vtag 075 050 100
 
         * FINE EDGE SEARCH
         * In steps of fine_step, set by the deck: the bit crosses half of dvdd within one step, so
-        * an edge is found to within about half a step. One rising sweep takes both edges. A lo edge found rising sits above the falling one by any
-        * hysteresis, so the lo step loses that much of its overdrive and the error counts against it.
+        * an edge is found to within about half a step. One rising sweep takes both edges. A lo
+        * edge found rising sits above the falling one by any hysteresis, so the lo step loses that
+        * much of its overdrive and the error counts against it.
         if $bounds = 1
           dc vsfb $&sa $&sb $fine_step
           let ehi = -1
