@@ -9,7 +9,8 @@ import gdstk
 # Every terminal rises (or falls) on Metal2 to its net's Metal3 track in that channel, and a net that
 # spans channels, or is a port, has a Metal2 spine on the left that joins its tracks and carries its label.
 # From the bottom: the strings, F and R interleaved, facing channel 1 with the trim cells beside their
-# taps (PMOS in n-well islands, the NMOS steering pairs between them); the NMOS row (mirror, clamped stage, inverters, with n-well islands for their PMOS and xp10);
+# taps (PMOS in n-well islands, the NMOS steering pairs between them); the NMOS row (mirror, clamped
+# stage, inverters, with n-well islands for their PMOS and xp10);
 # the core channel; the PMOS row (input pair, switches, load sources) and the tail source facing channel 3.
 # The comparator's nets stay in the core channel, and the starved node n3 and the inverter chain stay on
 # one side of it.
@@ -293,7 +294,7 @@ def strings_row(x0):
 
 
 def trim_cell(k):
-    """Source, cascode, hold and bit switch (PMOS), then the NMOS steering pair to the taps of string R and string F."""
+    """Source, cascode, hold and bit switch (PMOS), then the NMOS steering pair to the taps of strings R and F."""
     s, c, d, tap = f"xtrim_s{k}", f"xtrim_c{k}", f"xtrim_d{k}", ("10", "20", "40", "80")[k]
     sources = [pmos(s, "vbu", "vdda", 0.5, 10), pmos(c, "vbc", s, 0.5, 2), pmos(c, f"t{k}", "vdda", 0.3, 0.45),
                pmos(d, f"t{k}b", c, 0.5, 0.45)]

@@ -6,6 +6,9 @@
 * the hold ties an off cell's cascode drain to vdda, and the selected steering device, with its
 * gate at vdda and its source on the tap, holds the switch drain on the tap while the cell is off;
 * a PMOS pair with its gate at 0 sat in weak inversion there and left that node floating
+* switch, hold and steering devices at the HV minimum length, 0.3 to 0.5 um wide: each carries at
+* most one 50 nA unit, so only their leakage and capacitance count; the on steering NMOS, 2.5 V
+* above its tap, drops well under 1 mV, which only moves the cascode drain
 
 xs0 s0 vbu vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1
 xc0 c0 vbc s0 vdda sg13_hv_pmos w=0.5u l=2u ng=1

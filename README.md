@@ -39,7 +39,7 @@ The LSB is the unit current times the rppd string, so it follows the kit's resis
 
 ![cmp_core layout](doc/cmp_core.png)
 
-The drawn core (184.5 µm by 120.1 µm) has the input pair in common centroid, the mirror interdigitated, dummies at the row ends, the F and R string segments interleaved between dummy segments, and the trim cells beside their taps (`make layout`, `make layout-png`).
+The drawn core (184.5 µm by 122.7 µm) has the input pair in common centroid, the mirror interdigitated, dummies at the row ends, the F and R string segments interleaved between dummy segments, and the trim cells beside their taps, their PMOS in n-well islands and the NMOS steering pairs on the substrate between them (`make layout`, `make layout-png`).
 
 ## Commands
 
