@@ -20,6 +20,7 @@ module rovtrack_ctrl (
     output logic       afe_pd,
     output logic       afe_lp,
     output logic       afe_short,
+    output logic       afe_idle,    // duty-mode idle state of the analog side
     output logic [6:0] dac_hi_r,
     output logic [6:0] dac_hi_f,
     output logic [6:0] dac_lo_r,
@@ -54,6 +55,7 @@ module rovtrack_ctrl (
   assign afe_pd    = pd;
   assign afe_lp    = lp;
   assign afe_short = test & test_short;
+  assign afe_idle  = 1'b0;
 
   // BIT SYNCHRONISER
   // The first flop samples on the rising edge and the second passes the bits

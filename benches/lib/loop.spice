@@ -59,6 +59,6 @@ xbtl4 tl4 a_tl4 dvdd 0 sg13g2_buf_1
 * TRACKING CONTROL
 * reads out_hi and out_lo through stdcell inputs and drives every afe line through a stdcell buffer
 xctrl dvdd 0 clk rst_n mpd mlp mduty mtest mtshort tc0 tc1 tc2 tc3 tc4 tc5 tc6 out_hi out_lo
-+ pd lp short dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1 dhf2 dhf3 dhf4 dhf5 dhf6
++ pd lp short idle dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1 dhf2 dhf3 dhf4 dhf5 dhf6
 + dlr0 dlr1 dlr2 dlr3 dlr4 dlr5 dlr6 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6
 + code0 code1 code2 code3 code4 code5 code6 locked valid bit_hi bit_lo ctrl logic_supply={dvdd}

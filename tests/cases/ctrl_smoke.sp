@@ -32,7 +32,7 @@ bcompare_lo out_lo 0 v = {dvdd} / 2 * (1 + tanh((v(vfb) - v(vref) - v(t_lo) * {l
 
 * CONTROL
 xctrl dvdd 0 clk rst_n low low low low low low low low low low low low out_hi out_lo
-+ afe_pd afe_lp afe_short dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1 dhf2 dhf3 dhf4 dhf5 dhf6
++ afe_pd afe_lp afe_short afe_idle dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1 dhf2 dhf3 dhf4 dhf5 dhf6
 + dlr0 dlr1 dlr2 dlr3 dlr4 dlr5 dlr6 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6
 + code0 code1 code2 code3 code4 code5 code6 locked valid bit_hi bit_lo ctrl logic_supply={dvdd}
 

@@ -15,18 +15,18 @@ module reset_tb;
   logic       cmp_lo = 1'b1;
   logic [6:0] code;
   logic       locked, valid, bit_hi, bit_lo;
-  logic       afe_pd, afe_lp, afe_short;
+  logic       afe_pd, afe_lp, afe_short, afe_idle;
   logic [6:0] dac_hi_r, dac_hi_f, dac_lo_r, dac_lo_f;
 
   rovtrack_ctrl dut (.*);
 
   always #250 clk = ~clk;
 
-  logic [41:0] outputs;
-  logic [41:0] unknown = '0;
+  logic [42:0] outputs;
+  logic [42:0] unknown = '0;
 
   assign outputs = {code, locked, valid, bit_hi, bit_lo, afe_pd, afe_lp, afe_short,
-                    dac_hi_r, dac_hi_f, dac_lo_r, dac_lo_f};
+                    afe_idle, dac_hi_r, dac_hi_f, dac_lo_r, dac_lo_f};
 
   // Every output bit that reads X or Z at any sample counts once.
   task automatic sample;

@@ -14,7 +14,7 @@ module tb_step_rule;
   logic       cmp_hi, cmp_lo;
   logic [6:0] code;
   logic       locked, valid, bit_hi, bit_lo;
-  logic       afe_pd, afe_lp, afe_short;
+  logic       afe_pd, afe_lp, afe_short, afe_idle;
   logic [6:0] dac_hi_r, dac_hi_f, dac_lo_r, dac_lo_f;
 
   rovtrack_ctrl dut (.*);
