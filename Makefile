@@ -62,3 +62,19 @@ $(CROSSING_RUNS): crossing-%: build/gds/cmp_core.gds
 	grep -h -E '^[a-z][a-z0-9_]* = ' build/crossings/$*/spec/$$bench/$$corner/run.log 2>/dev/null; \
 	[ $$status -eq 0 ] || cat build/crossings/$*.log; \
 	exit $$status
+
+# FLOW
+# The control through the stock OpenROAD flow, in build/flow.
+.PHONY: flow
+flow:
+	sh flow/run.sh
+
+# DATASHEET
+# A long tracking record on the model through a converter's load step, for doc/plots.py.
+# AFE_PARAMS may name the afe_params.txt of a model bench run; without it the model keeps its typical set.
+AFE_PARAMS ?=
+.PHONY: model-record
+model-record:
+	mkdir -p build/model_record
+	iverilog -g2012 -s record_tb -o build/model_record/record_tb.vvp rtl/rovtrack_ctrl.sv model/rovtrack_afe.sv benches/model/record_tb.sv
+	vvp -n build/model_record/record_tb.vvp +record=build/model_record/record.txt +afe_time_step=1 $(if $(AFE_PARAMS),+afe_params=$(AFE_PARAMS))

@@ -7,7 +7,7 @@ rovtrack drawn comparator core: response of the extracted core from 2.5 mV short
 vvdda vdda 0 {vdd}
 vvdvdd dvdd 0 {dvdd}
 iibias vdda ibias 1u
-xbias vdda 0 ibias lp_a lpb_a vbp vbu vbc bias
+xbias vdda 0 ibias lp_a lpb_a 0 vdda vbp vbu vbc bias
 
 * CONVERTER SOURCES, 1 KOHM EACH
 * vstep rides on the vfb source, so a step keeps the DC level that the search set

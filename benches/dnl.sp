@@ -13,9 +13,9 @@ rovtrack window DAC DNL, both comparators' thresholds stepped on the DACs and th
 * SIGNAL PATH
 * afe_signal without the level shifters. Their outputs swing rail to rail, so the DC shift does
 * not see them, and their latches flip in one Newton step that no continuation can split. The
-* lines are driven from vdda instead: pd, lp and short low, trim 0 on both cores, and the DAC
+* lines are driven from vdda instead: pd, lp, short and idle low, trim 0 on both cores, and the DAC
 * lines of hi and lo from the decode below.
-xsig vdda dvdd 0 vfb vref ibias 0 0 vdda 0 vdda 0 vdda r0 r0b r1 r1b r2 r2b r3 r3b r4 r4b r5 r5b
+xsig vdda dvdd 0 vfb vref ibias 0 0 vdda 0 vdda 0 vdda 0 vdda r0 r0b r1 r1b r2 r2b r3 r3b r4 r4b r5 r5b
 + r6 r6b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b f5 f5b f6 f6b r0 r0b r1 r1b r2 r2b r3 r3b r4 r4b r5 r5b
 + r6 r6b f0 f0b f1 f1b f2 f2b f3 f3b f4 f4b f5 f5b f6 f6b 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
 + 0 vdda 0 vdda 0 vdda 0 vdda out_hi out_lo afe_signal

@@ -24,13 +24,14 @@ vsref sref 0 dc {vref0}
 rsref sref vref 1k
 
 * ANALOG TOP
-xafe vdda dvdd 0 vfb vref ibias pd lp short dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1
+xafe vdda dvdd 0 vfb vref ibias pd lp short idle dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1
 + dhf2 dhf3 dhf4 dhf5 dhf6 dlr0 dlr1 dlr2 dlr3 dlr4 dlr5 dlr6 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 th0
 + th1 th2 th3 th4 tl0 tl1 tl2 tl3 tl4 out_hi out_lo afe
 
 * DIGITAL LINES
-* Code 0 and trim 0 as the control leaves them after reset. pd is asserted through both ramps at the
-* level of dvdd as it rises, and released at 100 us, after the unit line has settled (see below).
+* Code 0, trim 0 and idle low, as the control leaves them after reset. pd is asserted through both
+* ramps at the level of dvdd as it rises, and released at 100 us, after the unit line has settled
+* (see below).
 vthi thi 0 dc {thr_hi}
 vtlo tlo 0 dc {thr_lo}
 xdrv dvdd 0 thi tlo pd_drive lp short dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1 dhf2 dhf3 dhf4 dhf5 dhf6
@@ -39,6 +40,7 @@ xdrv dvdd 0 thi tlo pd_drive lp short dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dh
 vmpd mpd 0 pwl(0 1 100u 1 100.002u 0)
 bpd a_pd 0 v=v(dvdd)*v(mpd)
 xbpd pd a_pd dvdd 0 sg13g2_buf_1
+xbidle idle 0 dvdd 0 sg13g2_buf_1
 
 * OUTPUT LOADS
 xloadhi qhi out_hi dvdd 0 sg13g2_buf_1
@@ -47,7 +49,7 @@ xloadlo qlo out_lo dvdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save vdda dvdd out_hi out_lo xafe.xsig.vbu i(vvdda) i(vvdvdd) i(vsfb) i(vsref)
-set lines = ( pd lp sh hr0 hr1 hr2 hr3 hr4 hr5 hr6 hf0 hf1 hf2 hf3 hf4 hf5 hf6 lr0 lr1 lr2 lr3 lr4 lr5 lr6 lf0 lf1 lf2 lf3 lf4 lf5 lf6 th0 th1 th2 th3 th4 tl0 tl1 tl2 tl3 tl4 )
+set lines = ( pd lp sh idle hr0 hr1 hr2 hr3 hr4 hr5 hr6 hf0 hf1 hf2 hf3 hf4 hf5 hf6 lr0 lr1 lr2 lr3 lr4 lr5 lr6 lf0 lf1 lf2 lf3 lf4 lf5 lf6 th0 th1 th2 th3 th4 tl0 tl1 tl2 tl3 tl4 )
 foreach line $lines
   save xafe.{$line}_a xafe.{$line}b_a
 end
@@ -69,7 +71,7 @@ foreach order vdda_first dvdd_first
 
   * AFTER THE FIRST RAMP, AND AFTER BOTH
   * A shifter is wrong when out or outb is more than 5% of vdda from its level: with vdda alone the
-  * safe state (pd_a high, every other out low), with both supplies its input (pd and hr0 high).
+  * safe state (pd_a and idle_a high, every other out low), with both supplies its input (pd and hr0 high).
   * With dvdd first, vdda is still 0 after the first ramp and only the currents are read.
   foreach phase alone both
     strcmp alone "$phase" "alone"
@@ -91,8 +93,9 @@ foreach order vdda_first dvdd_first
       foreach line $lines
         strcmp not_pd "$line" "pd"
         strcmp not_hr0 "$line" "hr0"
+        strcmp not_idle "$line" "idle"
         let level = 0
-        if ($not_pd eq 0) or (($not_hr0 eq 0) and ($alone ne 0))
+        if ($not_pd eq 0) or (($not_hr0 eq 0) and ($alone ne 0)) or (($not_idle eq 0) and ($alone eq 0))
           let level = 1
         end
         meas tran vo find v(xafe.{$line}_a) at=$at

@@ -36,12 +36,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - With a gap between adjacent windows at e = 0 the control toggles between k = -1 and 0 and `locked` never rises.
      - moderate
      - The trim search overlaps the windows (hi trimmed from below, lo from above), and a gap confirmed by two reversals at step 1 in a row holds the lower code with `locked` high (see DR22).
-     - tests/rtl/tb_step_rule.sv (pytest tests/test_rtl.py) has a gap case; the trim bench searches in that order. The logic bench around the model is not built yet.
+     - tests/rtl/tb_step_rule.sv (pytest tests/test_rtl.py) has a gap case; the trim bench searches in that order. logic bench (the control around the model): gaps of ±1 mV approached from below, from above and in lp, and an overlap, with no failure.
    * - DR6
      - In lp the wake outlasts a 7-cycle blanking, and pd bits (0, 0) read as "below", so each duty burst moves k down.
      - moderate
      - Blanking of 12 cycles in lp, and in pd the bits read (1, 0), which holds.
-     - The pd hold is on afe (out_hi forced to 1 in pd) and in the RTL bench. The duty bursts are not built yet (pending row duty).
+     - The pd hold is on afe (out_hi forced to 1 in pd) and in the model. logic bench: duty bursts in normal mode and lp with their wake and blanking, no failure. duty bench at tt: 7 decisions of the bursts judged after the blanking, none wrong (duty.burst_errors 0).
    * - DR7
      - Leaving lp or test acts on stale bits and doubles the step into an overshoot of 24 LSB.
      - moderate
@@ -110,8 +110,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R3
      - Duty mode has no burst length, end condition or idle time, so a reader can take an unfinished search as the result, or the ADC never sleeps.
      - moderate
-     - Open. The burst ends when the window is caught or after at most a fixed count of at least 13 decisions, with the idle cycles, the step after wake and `valid` and `locked` while idle stated, and checked in the logic bench.
-     - Not built yet; listed in signoff/pending (duty).
+     - The burst ends when the window is caught or after at most a fixed count of at least 13 decisions, with the idle cycles, the step after wake and `valid` and `locked` while idle stated, and checked in the logic bench.
+     - rtl/rovtrack_ctrl.sv: bursts of at most 16 decisions, ended by a caught window or a confirmed gap, 32 or 128 idle cycles, the step at 1 after each wake, `valid` and `locked` per burst. tests/rtl/tb_duty.sv with ideal bits and the logic bench around the model: no failure.
    * - R4
      - The trim is found in normal mode but also serves lp, where the mirror's offset weighs more at the input, by about 0.8 mV for a 3 sigma part.
      - moderate
@@ -131,12 +131,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The gap rule lets `locked` rise on a code the window does not hold, and a kick residual of 0.2 LSB can lock code 31 for e at 32.1 LSB.
      - serious
      - Two measured criteria: the code at the first rise of `locked` equals the code settled at the end of the same input step (track.kick_code_diff, at most 0), and at every decision that raises or keeps `locked`, e at its sample lies within the window widened by 0.25 LSB (track.lock_excess_lsb). Whether a reversal ends a duty burst belongs to duty mode.
-     - track at every corner, own rows kick_code and lock_window. The duty cases are not run yet.
+     - track at every corner, own rows kick_code and lock_window. A reversal at step 1 ends a burst only as a confirmed gap (two in a row), checked in the logic bench with a gap in duty mode.
    * - DR21
      - Duty mode with pd as its idle state saves nothing in normal mode (15.5 µW against 14.6 µW continuous lp).
      - serious
      - A deeper idle state (comparator and cascode lines, DAC and trim cells off) with the blanking covering the restart.
-     - Not run yet: duty mode is the next step (pending row duty).
+     - afe gains an `idle` pin: the cascode line goes to vdda with every DAC and trim cell off, while the ibias diode, the unit line and the comparator line stay biased (the comparator line off in idle cost 33 µA at each wake). A pd hold on n2 in the drawn core keeps a comparator that sleeps at 1 from drawing 4 µA through its starved inverter. duty bench at tt: 14.4 µW in normal duty and 8.2 µW in lp duty (rows duty_power_normal and duty_power_lp, at most 15 and 10 µW). Open: at high codes the cells switch back on through their cascodes and the kick reaches the first sample (pending row duty_restart_kick).
    * - DR22
      - An input step that lands after a decision's bits were sampled gives a stale move and then a reversal at step 1, which the old rule took as a gap: `locked` high on code 0 with e 12.5 LSB below.
      - serious

@@ -6,7 +6,7 @@ module rovtrack_ctrl (
     input  logic       rst_n,
     input  logic       pd,
     input  logic       lp,
-    input  logic       duty,        // duty-cycled mode, not implemented yet
+    input  logic       duty,        // duty-cycled mode
     input  logic       test,
     input  logic       test_short,
     input  logic [6:0] test_code,
@@ -28,10 +28,13 @@ module rovtrack_ctrl (
 );
 
   // TIMING
-  localparam logic [3:0] PERIOD_NORMAL = 4'd2;
-  localparam logic [3:0] PERIOD_LP = 4'd7;
-  localparam logic [3:0] BLANK_NORMAL = 4'd4;
-  localparam logic [3:0] BLANK_LP = 4'd12;
+  localparam logic [6:0] PERIOD_NORMAL = 7'd2;
+  localparam logic [6:0] PERIOD_LP = 7'd7;
+  localparam logic [6:0] BLANK_NORMAL = 7'd4;
+  localparam logic [6:0] BLANK_LP = 7'd12;
+  localparam logic [6:0] IDLE_NORMAL = 7'd31;  // 32 cycles, counted down to 0
+  localparam logic [6:0] IDLE_LP = 7'd127;     // 128 cycles
+  localparam logic [3:0] BURST_LAST = 4'd15;   // 16 decisions a burst
 
   localparam logic [2:0] STEP_MAX = 3'd6;  // step 64 as a power of two
   localparam logic signed [6:0] K_MAX = 63;
@@ -52,10 +55,12 @@ module rovtrack_ctrl (
   assign reset_n = reset_sync[1];
 
   // ANALOG CONTROLS
-  assign afe_pd    = pd;
+  logic idle;
+
+  assign afe_pd    = pd | idle;
   assign afe_lp    = lp;
   assign afe_short = test & test_short;
-  assign afe_idle  = 1'b0;
+  assign afe_idle  = idle;
 
   // BIT SYNCHRONISER
   // The first flop samples on the rising edge and the second passes the bits
@@ -84,35 +89,61 @@ module rovtrack_ctrl (
       bit_lo <= lo_meta;
     end
 
-  // MODE CHANGE AND BLANKING
+  // MODE CHANGE, BLANKING AND DUTY CYCLE
+  // delay counts down to the next decision, and in idle to the wake. A burst ends
+  // where its next decision would fall, so its last result stays valid for one
+  // decision period. A change of lp or test, or a fall of duty, ends an idle time
+  // at once, and the wake waits the blanking of the new mode.
   logic       lp_seen, test_seen;
-  logic [3:0] delay;
+  logic [6:0] delay;
+  logic [6:0] blank;
+  logic       ready;
   logic       decide;
+  logic       sleep;       // the burst ends and idle starts
+  logic       burst_done;  // the burst caught the window or took its last decision
 
   assign mode_change = (lp != lp_seen) || (test != test_seen);
-  assign decide      = !pd && !mode_change && delay == 4'd0;
+  assign blank       = lp ? BLANK_LP : BLANK_NORMAL;
+  assign ready       = !pd && !mode_change && !idle && delay == 7'd0;
+  assign sleep       = ready && duty && !test && burst_done;
+  assign decide      = ready && !sleep;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       lp_seen   <= 1'b0;
       test_seen <= 1'b0;
-      delay     <= BLANK_LP - 4'd1;
+      delay     <= BLANK_LP - 7'd1;
       valid     <= 1'b0;
+      idle      <= 1'b0;
     end else begin
       lp_seen   <= lp;
       test_seen <= test;
       if (pd) begin
-        delay <= (lp ? BLANK_LP : BLANK_NORMAL) - 4'd1;
+        delay <= blank - 7'd1;
         valid <= 1'b0;
+        idle  <= 1'b0;
       end else if (mode_change) begin
-        // The change is seen one edge after it was driven, so one cycle less.
-        delay <= (lp ? BLANK_LP : BLANK_NORMAL) - 4'd2;
+        // The change is seen one edge after it was driven, so one cycle less,
+        // unless it wakes the analog side from idle at this edge.
+        delay <= blank - (idle ? 7'd1 : 7'd2);
         valid <= 1'b0;
+        idle  <= 1'b0;
+      end else if (idle) begin
+        if (delay == 7'd0 || !duty) begin
+          delay <= blank - 7'd1;
+          idle  <= 1'b0;
+        end else begin
+          delay <= delay - 7'd1;
+        end
+      end else if (sleep) begin
+        delay <= lp ? IDLE_LP : IDLE_NORMAL;
+        valid <= 1'b0;
+        idle  <= 1'b1;
       end else if (decide) begin
-        delay <= (lp ? PERIOD_LP : PERIOD_NORMAL) - 4'd1;
+        delay <= (lp ? PERIOD_LP : PERIOD_NORMAL) - 7'd1;
         valid <= 1'b1;
       end else begin
-        delay <= delay - 4'd1;
+        delay <= delay - 7'd1;
       end
     end
 
@@ -171,7 +202,7 @@ module rovtrack_ctrl (
       halving   <= 1'b0;
       reversed  <= 1'b0;
       locked    <= 1'b0;
-    end else if (pd || mode_change || test) begin
+    end else if (pd || mode_change || test || sleep) begin
       step_log  <= 3'd0;
       last_move <= REST;
       halving   <= 1'b0;
@@ -192,6 +223,27 @@ module rovtrack_ctrl (
         reversed  <= reversal;
         locked    <= gap;
       end
+    end
+
+  // BURST
+  // pd, a change of lp or test and every wake start a new count. The count stays
+  // at 0 outside duty mode, so a rise of duty makes the search in progress the
+  // first burst.
+  logic [3:0] burst_count;
+  logic       caught;
+
+  assign caught = fire ? !clamped && gap : !bit_hi;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      burst_count <= 4'd0;
+      burst_done  <= 1'b0;
+    end else if (!duty || pd || mode_change || test || idle || sleep) begin
+      burst_count <= 4'd0;
+      burst_done  <= 1'b0;
+    end else if (decide) begin
+      burst_count <= burst_count + 4'd1;
+      burst_done  <= caught || burst_count == BURST_LAST;
     end
 
   // CODE OUTPUT

@@ -1,15 +1,15 @@
 * rovtrack signal path: bias, window DACs, comparator cores, input short and the pd hold on hi,
 * driven by the vdda-level outputs of the level shifters (<line>_a and its complement <line>b_a)
-.subckt afe_signal vdda dvdd vss vfb vref ibias pd pd_a pdb_a lp_a lpb_a sh_a shb_a hr0_a hr0b_a
-+ hr1_a hr1b_a hr2_a hr2b_a hr3_a hr3b_a hr4_a hr4b_a hr5_a hr5b_a hr6_a hr6b_a hf0_a hf0b_a hf1_a
-+ hf1b_a hf2_a hf2b_a hf3_a hf3b_a hf4_a hf4b_a hf5_a hf5b_a hf6_a hf6b_a lr0_a lr0b_a lr1_a lr1b_a
+.subckt afe_signal vdda dvdd vss vfb vref ibias pd pd_a pdb_a lp_a lpb_a sh_a shb_a idle_a idleb_a
++ hr0_a hr0b_a hr1_a hr1b_a hr2_a hr2b_a hr3_a hr3b_a hr4_a hr4b_a hr5_a hr5b_a hr6_a hr6b_a hf0_a
++ hf0b_a hf1_a hf1b_a hf2_a hf2b_a hf3_a hf3b_a hf4_a hf4b_a hf5_a hf5b_a hf6_a hf6b_a lr0_a lr0b_a lr1_a lr1b_a
 + lr2_a lr2b_a lr3_a lr3b_a lr4_a lr4b_a lr5_a lr5b_a lr6_a lr6b_a lf0_a lf0b_a lf1_a lf1b_a lf2_a
 + lf2b_a lf3_a lf3b_a lf4_a lf4b_a lf5_a lf5b_a lf6_a lf6b_a th0_a th0b_a th1_a th1b_a th2_a th2b_a
 + th3_a th3b_a th4_a th4b_a tl0_a tl0b_a tl1_a tl1b_a tl2_a tl2b_a tl3_a tl3b_a tl4_a tl4b_a out_hi
 + out_lo
 
 * BIAS
-xbias vdda vss ibias lp_a lpb_a vbp vbu vbc bias
+xbias vdda vss ibias lp_a lpb_a idle_a idleb_a vbp vbu vbc bias
 
 * WINDOW DACS
 xdhr vdda inn_hi vbu vbc hr0_a hr1_a hr2_a hr3_a hr4_a hr5_a hr6_a hr0b_a hr1b_a hr2b_a hr3b_a hr4b_a hr5b_a hr6b_a idac
@@ -46,11 +46,13 @@ cw_vfb vfb vss 100f
 cw_vref vref vss 100f
 cw_pd pd_a vss 50f
 cw_pdb pdb_a vss 50f
+cw_idle idle_a vss 50f
+cw_idleb idleb_a vss 50f
 
 .ends afe_signal
 
 * rovtrack analog top: the level shifters and the signal path they drive
-.subckt afe vdda dvdd vss vfb vref ibias pd lp short dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1
+.subckt afe vdda dvdd vss vfb vref ibias pd lp short idle dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1
 + dhf2 dhf3 dhf4 dhf5 dhf6 dlr0 dlr1 dlr2 dlr3 dlr4 dlr5 dlr6 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6 th0
 + th1 th2 th3 th4 tl0 tl1 tl2 tl3 tl4 out_hi out_lo
 
@@ -59,6 +61,8 @@ cw_pdb pdb_a vss 50f
 xlpd vdda dvdd vss pd pd_a pdb_a lshift_set
 xllp vdda dvdd vss lp lp_a lpb_a lshift
 xlsh vdda dvdd vss short sh_a shb_a lshift
+* idle uses the set variant as pd does, so a missing dvdd leaves the analog side in its lowest-current state
+xlid vdda dvdd vss idle idle_a idleb_a lshift_set
 xlhr0 vdda dvdd vss dhr0 hr0_a hr0b_a lshift
 xlhr1 vdda dvdd vss dhr1 hr1_a hr1b_a lshift
 xlhr2 vdda dvdd vss dhr2 hr2_a hr2b_a lshift
@@ -99,8 +103,8 @@ xltl3 vdda dvdd vss tl3 tl3_a tl3b_a lshift
 xltl4 vdda dvdd vss tl4 tl4_a tl4b_a lshift
 
 * SIGNAL PATH
-xsig vdda dvdd vss vfb vref ibias pd pd_a pdb_a lp_a lpb_a sh_a shb_a hr0_a hr0b_a hr1_a hr1b_a
-+ hr2_a hr2b_a hr3_a hr3b_a hr4_a hr4b_a hr5_a hr5b_a hr6_a hr6b_a hf0_a hf0b_a hf1_a hf1b_a hf2_a
+xsig vdda dvdd vss vfb vref ibias pd pd_a pdb_a lp_a lpb_a sh_a shb_a idle_a idleb_a hr0_a hr0b_a
++ hr1_a hr1b_a hr2_a hr2b_a hr3_a hr3b_a hr4_a hr4b_a hr5_a hr5b_a hr6_a hr6b_a hf0_a hf0b_a hf1_a hf1b_a hf2_a
 + hf2b_a hf3_a hf3b_a hf4_a hf4b_a hf5_a hf5b_a hf6_a hf6b_a lr0_a lr0b_a lr1_a lr1b_a lr2_a lr2b_a
 + lr3_a lr3b_a lr4_a lr4b_a lr5_a lr5b_a lr6_a lr6b_a lf0_a lf0b_a lf1_a lf1b_a lf2_a lf2b_a lf3_a
 + lf3b_a lf4_a lf4b_a lf5_a lf5b_a lf6_a lf6b_a th0_a th0b_a th1_a th1b_a th2_a th2b_a th3_a th3b_a

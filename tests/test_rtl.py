@@ -50,6 +50,21 @@ def test_step_rule_in_icarus(tmp_path):
     assert re.search(r"^full span worst = (1[0-3]|[1-9]) decisions$", output, re.MULTILINE), output
 
 
+def test_duty_mode_in_icarus(tmp_path):
+    bench = os.path.join(ROOT, "tests", "rtl", "tb_duty.sv")
+    image = str(tmp_path / "tb_duty.vvp")
+    build = run([tool("iverilog"), "-g2012", "-Wall", "-o", image, RTL, bench], tmp_path)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", image], tmp_path)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "MISS" not in output
+    summary = re.findall(r"^duty: (\d+) checks, (\d+) failures$", output, re.MULTILINE)
+    assert len(summary) == 1, output
+    checks, failures = map(int, summary[0])
+    assert failures == 0 and checks > 1000
+
+
 def test_make_builds_the_cosimulation_image(tmp_path):
     project = copy_project(tmp_path)
     result = run(["make", "-f", "rtl/rtl.mk", "rtl"], project)

@@ -3,7 +3,7 @@
 * benches/lib/gates.spice. vthi and vtlo set the two thresholds in units, as in static.spice.
 vthi thi 0 dc {thr_hi}
 vtlo tlo 0 dc {thr_lo}
-xsig vdda dvdd 0 vfb vref ibias pd pd_a pdb_a lp_a lpb_a sh_a shb_a hr0_a hr0b_a hr1_a hr1b_a
+xsig vdda dvdd 0 vfb vref ibias pd pd_a pdb_a lp_a lpb_a sh_a shb_a 0 vdda hr0_a hr0b_a hr1_a hr1b_a
 + hr2_a hr2b_a hr3_a hr3b_a hr4_a hr4b_a hr5_a hr5b_a hr6_a hr6b_a hf0_a hf0b_a hf1_a hf1b_a hf2_a
 + hf2b_a hf3_a hf3b_a hf4_a hf4b_a hf5_a hf5b_a hf6_a hf6b_a lr0_a lr0b_a lr1_a lr1b_a lr2_a lr2b_a
 + lr3_a lr3b_a lr4_a lr4b_a lr5_a lr5b_a lr6_a lr6b_a lf0_a lf0b_a lf1_a lf1b_a lf2_a lf2b_a lf3_a

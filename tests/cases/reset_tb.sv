@@ -7,7 +7,7 @@ module reset_tb;
   logic       rst_n = 1'b1;
   logic       pd = 1'b0;
   logic       lp = 1'b1;
-  logic       duty = 1'b0;
+  logic       duty = 1'b1;
   logic       test = 1'b0;
   logic       test_short = 1'b1;
   logic [6:0] test_code = 7'b1010011;
