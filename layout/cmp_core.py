@@ -351,7 +351,7 @@ def main():
     # on vdda, and xp10 on dvdd, so that n3 (the starved node), n4 and n5 stay short and on one side
     mirror = [nmos_dummy(3, 5)] + [nmos(na if c == "A" else n1, na, "vss", 3, 5) for c in "ABBA"] + [nmos_dummy(3, 5)]
     stage = [nmos(n2, n1, "vss", 6, 1, 12), nmos(n2, n2, n1, 0.5, 1), nmos(n1, n1, n2, 0.5, 1)]
-    chain_n = [nmos(n2, "pd", "vss", 0.5, 0.45), nmos(n3, n2, "vss", 0.5, 1), nmos(n4, n3, "vss", 1, 0.45), nmos(n5, n4, "vss", 0.5, 0.45),
+    chain_n = [nmos(n3, n2, "vss", 0.5, 1), nmos(n4, n3, "vss", 1, 0.45), nmos(n5, n4, "vss", 0.5, 0.45),
                nmos("out", n5, "vss", 0.5, 0.45)]
     chain_p = [pmos(n3, "pd", ss, 1, 0.45), pmos(n3, "pdb", "vdda", 0.5, 0.45), pmos(n4, n3, "vdda", 0.5, 1),
                pmos(n5, n4, "vdda", 1, 0.45)]

@@ -33,11 +33,6 @@ xn5 n2 n1 vss vss sg13_hv_nmos w=6u l=1u ng=12
 xc1 n2 n2 n1 vss sg13_hv_nmos w=0.5u l=1u ng=1  ; clamp high, n2 near n1 plus one VGS
 xc2 n1 n1 n2 vss sg13_hv_nmos w=0.5u l=1u ng=1  ; clamp low
 
-* PD HOLD OF N2
-* A bit at 1 leaves n2 at the high clamp, which in pd only leakage would pull down while xn6 conducts
-* against xp7 (4 uA at tt 20 us into pd), so n2 is held at vss, the bit's pd state.
-xn2h n2 pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-
 * STARVED INVERTER
 xn6 n3 n2 vss vss sg13_hv_nmos w=0.5u l=1u ng=1  ; 0.2 uA at the centre of the clamps
 xp7 n3 pdb vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1  ; holds the bit at 0 in pd

@@ -41,15 +41,16 @@ At code 0 this is well inside the blanking. The vbu dip comes from the cells swi
 
 ## Figures
 
-Duty bench, extracted core with the pd hold on n2, the other blocks schematic (`signoff sim signoff/rovtrack.toml duty --corner tt --samples 0`):
+Duty bench, extracted core, the other blocks schematic (`signoff sim signoff/rovtrack.toml duty --corner C --samples 0`):
 
-| figure | limit | tt |
-|---|---|---|
-| duty.normal_uw | 15 µW | 14.44 |
-| duty.lp_uw | 10 µW | 8.18 |
-| duty.burst_errors | 0 | 0 of 7 decisions |
+| figure | limit | tt | ss_cold |
+|---|---|---|---|
+| duty.normal_uw | 15 µW at tt | 21.04 | 39.10 (not judged) |
+| duty.lp_uw | 10 µW at tt | 11.33 | 27.59 (not judged) |
+| duty.burst_errors | 0 | 0 of 7 decisions | 0 of 7 decisions |
+| CPU, one thread | | 470 s | 381 s |
 
-Before the pd hold on n2 (below) the same bench gave 21.04 and 11.33 µW at tt, and 39.10 and 27.59 µW at ss_cold, with no burst error at either corner. The run took 470 s at tt and 381 s at ss_cold, one thread.
+Both power rows are missed and stay in signoff/pending. The attempts are listed under Failures.
 
 The short benches at tt before and after the idle pin, without the n2 hold (`signoff sim ... BENCH --corner tt --samples 0`):
 
@@ -63,7 +64,15 @@ The short benches at tt before and after the idle pin, without the n2 hold (`sig
 
 ## Failures
 
-**Duty power over its rows (fixed).** At tt the normal duty period averages 6.4 µA. Taking the continuous 13.2 µA for its 3 µs burst, the idle time averages about 5.1 µA against 2.5 µA of bias. The excess is in the drawn comparator core. A comparator whose bit is 1 enters pd with its common-source output n2 at the high clamp (1.45 V). In pd nothing pulls n2 down but subthreshold leakage, and the starved-inverter input (xn6) conducts against the pd hold (xp7) on n3 until n2 has fallen. In the scratch idle run with vbp at vss, n2 of lo fell only to 0.93 V in 2 µs and 0.75 V in 20 µs, with n3 held at 3.27 to 3.29 V. The same decay follows every plain pd: a pd from an active state at tt drew 7.5 µA on average from 0.5 to 2 µs after it and still 4.1 µA after 20 µs (scratch runs with static lines, trim ±7, not kept). In continuous operation this is a short transient, but in duty mode it covers most of every idle time. The fix is in the core: an NMOS (xn2h, W 0.5 L 0.45) holds n2 at vss in pd, the bit's pd state, so xn6 is off whenever pd is asserted. It is drawn at the start of the NMOS inverter chain in layout/cmp_core.py, and the core passes DRC and LVS with it (`signoff run signoff/cmp_core.toml`, core_response 155.25 ns at the worst corner against 156.3 ns before). The duty power then met both rows at tt (14.44 and 8.18 µW).
+**Duty power over its rows.** At tt the normal duty period averages 6.4 µA. Taking the continuous 13.2 µA for its 3 µs burst, the idle time averages about 5.1 µA against 2.5 µA of bias. The excess is in the drawn comparator core. A comparator whose bit is 1 enters pd with its common-source output n2 at the high clamp (1.45 V). In pd nothing pulls n2 down but subthreshold leakage, and the starved-inverter input (xn6) conducts against the pd hold (xp7) on n3 until n2 has fallen. In the scratch idle run with vbp at vss, n2 of lo fell only to 0.93 V in 2 µs and 0.75 V in 20 µs, with n3 held at 3.27 to 3.29 V. The same decay follows every plain pd: a pd from an active state at tt drew 7.5 µA on average from 0.5 to 2 µs after it and still 4.1 µA after 20 µs (scratch runs with static lines, trim ±7, not kept). In continuous operation this is a short transient, but in duty mode it covers most of every idle time.
+
+Attempts on the duty power rows, each a run of the duty bench at tt:
+
+1. Comparator line pulled to vss in idle: 35.3 µW in normal duty. The comparator sources ran far above their current while the line came back, about 33 µA more for 2 µs at each wake.
+2. Comparator line biased in idle (the present design): 21.04 µW and 11.33 µW.
+3. An NMOS (W 0.5 L 0.45) holding n2 at vss in pd, drawn at the start of the core's NMOS inverter chain: 14.44 µW and 8.18 µW, both rows met, with no burst error, DRC and LVS clean and core_response 155.25 ns at the worst corner. It was taken out again, because in the clean-clone CI run with it 12 of the 30 trim samples at ss_cold took 79 to 1235 s against about 20 s. Their held offsets at -40 °C under KLU failed dynamic and true gmin stepping and source stepping (singular matrices at the trim source node xtrim_s2 and at PSP noise nodes) and fell back to the transient operating point. Sample 6 took 22 s with the same deck and that one device removed. The trim bench alone would then have cost about 3 CPU hours.
+
+The next step is a pd hold that leaves no off device on n2 in normal operation, for example a switch in series with xn6's source that is on outside pd, or a trim bench whose held offsets at the cold corner converge with the hold in place. A control that raises the window by one step for the cycle before it sleeps, so both comparators enter pd reading 0, would avoid a layout change.
 
 **Restart error at high codes.** The cells switch back on through their cascodes, which their kick dummies do not see, so the unit line takes the whole kick of every cell that is on. In a scratch run at code +63 (thresholds 64 and 63, with the earlier comparator line pulled to vss) vbu fell 6.0 mV at the wake and the hi threshold read 11.5 mV high 1.5 µs later, about 2.2 LSB. The duty rows are at code 0 and do not see it. Switching the DAC cells off through their enables instead would let the per-bit dummies cancel the kick, at the cost of gating 28 enable lines.
 

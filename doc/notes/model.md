@@ -41,4 +41,4 @@ The convergence is 29 cycles at each corner (13 decisions of 2 cycles, plus the 
 
 ## The planted fault
 
-tests/faults/bias_lp_switch.patch puts the gate of the comparator line's normal-mode switch (xsp1 in spice/bias.spice) on lp instead of lpb, so the comparators run at the lp current in normal mode and at the normal current in lp. The fault entry bias_lp_switch is caught by power_lp (42.71 µW against 20 at tt, `signoff sim ... power --corner tt` on a patched copy). On the same copy the model bench at tt fitted normal-mode delays of 153 and 410 ns with tau 449 ns (64, 99 and 151 ns without the fault), and printed resp_err_pct 4.53 (6.81 without) and conv_cycles 35 (29 without). The step holds of the block run are long enough for a comparator at the lp current, so the fit follows the slip instead of stopping.
+tests/faults/bias_lp_switch.patch puts the gate of the comparator line's normal-mode switch (xsp1 in spice/bias.spice) on lp instead of lpb, so the comparators run at the lp current in normal mode and at the normal current in lp. The fault entry bias_lp_switch is caught by power_lp (42.71 µW against 20 at tt, `signoff sim ... power --corner tt` on a patched copy). On the same copy, which then also had the pd hold on n2 in the drawn core (taken out since, doc/notes/duty-idle.md), the model bench at tt fitted normal-mode delays of 153 and 410 ns with tau 449 ns (64, 99 and 151 ns without the fault), and printed resp_err_pct 4.53 (6.81 without) and conv_cycles 35 (29 without). The step holds of the block run are long enough for a comparator at the lp current, so the fit follows the slip instead of stopping.
