@@ -13,7 +13,7 @@ rovtrack is a window-tracking ADC, hard IP on IHP SG13G2, for the digitally cont
 
 ## Results
 
-The figures below come from ngspice with the kit's models. The comparator core (one comparator, its two strings and its trim injector) is drawn by layout/cmp_core.py and extracted (C only), and every afe bench runs on that extracted core; the other blocks are schematics with estimated wire loads between them. The real-number model is not built. Unless the run column says otherwise, a figure is from the clean-clone CI run at commit 9a01f44, `signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`.
+The figures below come from ngspice with the kit's models, from the real-number model and from the OpenROAD flow. The comparator core (one comparator, its two strings and its trim injector) is drawn by layout/cmp_core.py and extracted (C only), and every afe bench runs on that extracted core; the other blocks are schematics with estimated wire loads between them. Unless the run column says otherwise, a figure is from the clean-clone CI run at commit d63d066, `signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`. The datasheet (doc/datasheet.md) has the electrical table with its conditions and the plots.
 
 | row | figure | limit | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
@@ -22,18 +22,27 @@ The figures below come from ngspice with the kit's models. The comparator core (
 | resp_lp | response_lp.t_ns | 2500 ns | 596 | 572 | 602 | extracted core | response_lp |
 | power_normal | power.normal_uw | 70 µW | 42.7 | | | extracted core | power |
 | power_lp | power.lp_uw | 20 µW | 14.6 | | | extracted core | power |
-| offset_trimmed | trim.offset_mv | 2 mV | 1.04 | 1.01 | 1.05 | extracted core | trim (afe_signal, lines held at vdda levels), worst of 30 samples |
-| offset_untrimmed (reported) | trim.untrimmed_mv | | 4.70 | | | extracted core | trim (afe_signal), worst of 30 samples |
+| offset_trimmed | trim.offset_mv | 2 mV | 1.66 | 1.32 | 1.33 | extracted core | trim (afe_signal, lines held at vdda levels), worst of 30 samples |
+| offset_untrimmed (reported) | trim.untrimmed_mv | | 5.15 | | | extracted core | trim (afe_signal), worst of 30 samples |
 | wake | wake.t_ns | 3000 ns | 1990.0 | 1989.8 | 1990.0 | extracted core | wake |
-| dnl | dnl.dnl_lsb | 0.9 LSB | 0.36 | | | extracted core | dnl (afe_signal, without the level shifters), worst of 30 samples |
+| dnl | dnl.dnl_lsb | 0.9 LSB | 0.31 | | | extracted core | dnl (afe_signal, without the level shifters), worst of 30 samples |
 | lsb_temp (reported) | dnl.lsb_mv | | 5.107 | 5.544 | 4.687 | extracted core | dnl |
 | core_response | core.t_ns | 300 ns | 156.3 | 152.0 | 158.6 | extracted (the drawn core alone) | core |
-| unit_kick (own row) | track.kick_err_lsb | 1 LSB | 0.10 | 0.36 | 0.13 | extracted core | track |
+| model_agreement | model.resp_err_pct | 15% | 7.82 | 10.89 | 7.77 | model against extracted core | model |
+| convergence (stretch) | model.conv_cycles | 40 cycles | 29 | 29 | 29 | model with the control RTL | model |
+| logic_bench | logic.failures | 0 | 0 | | | model with the control RTL | logic |
+| logic_reset | reset.x_outputs | 0 | 0 | | | RTL | reset |
+| flow_violations | flow.violations | 0 | 0 | | | routed control | flow (15 global density markers printed and waived, see signoff/pending) |
+| slack_slow, slack_fast | flow.slack_slow_ns, flow.slack_fast_ns | at least 0 | 0.286, 0.122 | | | routed control, OpenRCX | flow |
+| unit_kick (own row) | track.kick_err_lsb | 1 LSB | 0.09 | 0.37 | 0.13 | extracted core | track |
 | kick_code (own row) | track.kick_code_diff | 0 | 0 | 0 | 0 | extracted core | track |
 | lock_window (own row) | track.lock_excess_lsb | 0.25 LSB | 0.12 | 0 | 0 | extracted core | track |
-| kick residual (reported) | kick.kick_hi_lsb | | 0.087 | 0.040 | 0.147 | extracted core | kick, `signoff sim` before the NMOS trim steering pair went in (ss_cold: the crossing run) |
+| duty_power_normal (own row) | duty.normal_uw | 15 µW | 21.04, missed | | | extracted core | duty |
+| duty_power_lp (own row) | duty.lp_uw | 10 µW | 11.33, missed | | | extracted core | duty |
+| duty_burst (own row) | duty.burst_errors | 0 | 0 | 0 | 0 | extracted core | duty |
+| input_noise (stretch, own row) | noise.input_noise_uv | | 26.4 | 24.0 | 31.4 | extracted core, estimate from .noise | noise |
 
-signoff's own table calls every rovtrack row "met on the schematic", while the cells.spice of each of its runs holds the extracted cmp_core with its 618 wiring capacitors. The wake time is set by the control's 4-cycle blanking. What is still unmet or not built is listed in signoff/pending, which CI prints.
+The control takes 9663.5 µm² in 666 cells (fill cells not counted) in the flow run. signoff's own table calls every rovtrack row "met on the schematic", while the cells.spice of each of its runs holds the extracted cmp_core with its wiring capacitors. The wake time is set by the control's 4-cycle blanking. The offset and DNL figures of the mismatch samples moved from those of the run at 9a01f44 (1.04 mV and 0.36 LSB). The likely cause is that the idle switches added devices to the bias block, which changes each device's draw, but we did not check it. What is still unmet or not built is listed in signoff/pending, which CI prints: the two duty power rows, missed after three recorded attempts (doc/notes/duty-idle.md).
 
 The LSB is the unit current times the rppd string, so it follows the kit's resistor corner.
 
@@ -51,18 +60,23 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 | `make test` | the short tests (measurements, bench searches, gm/ID tables, the control in Icarus and in co-simulation), as CI runs them |
 | `make layout` | draws the comparator core into build/gds/cmp_core.gds |
 | `make crossings` | the block benches at the crossings of the supply, temperature and process ranges, outside CI (doc/notes/crossings.md) |
+| `make flow` | the control through the stock OpenROAD flow for ihp-sg13g2, into build/flow (doc/notes/flow.md) |
+| `make model-record` | a long tracking record of the control around the real-number model, into build/model_record |
+| `python3 doc/plots.py build/signoff --record build/model_record/record.txt` | the datasheet's plots from a finished `signoff run` (needs matplotlib) |
 
-CI (`.ci/run`) installs what it uses, builds the control and the layout, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone at commit 9a01f44 it took 11 min 22 s of wall time and 84 CPU minutes on 8 cores, within the budget of 150 CPU minutes and 30 minutes, and ended with SIGNOFF PASS for cmp_core and SIGNOFF OPEN for rovtrack: 13 of its 18 rows were met, and the five that fail (the model, the logic bench and the flow) are on the pending list. Trim is still over its own budget a run at ss_cold (doc/notes/bench-cpu.md).
+CI (`.ci/run`) installs what it uses, builds the control and the layout, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone at commit d63d066 it took 24 min 20 s of wall time and 146.6 CPU minutes (8737 s user and 58 s system) on 8 cores, within the budget of 150 CPU minutes and 30 minutes, and ended with SIGNOFF PASS for cmp_core and SIGNOFF OPEN for rovtrack: 19 of its 21 rows were met, and the two duty power rows are on the pending list. The margin to 150 CPU minutes is small (doc/notes/bench-cpu.md).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file: bias, cmp, string, idac, trim, cmp_core, lshift, inshort and the analog top afe |
+| model/ | the real-number model of afe |
+| flow/ | the OpenROAD flow script of the control, its configuration and its report parser |
 | layout/ | the drawing script of the comparator core and its picture script |
 | rtl/ | the tracking control |
-| benches/ | ngspice decks, one for every row, and the shared bench parts in benches/lib |
+| benches/ | ngspice decks, one for every row, the model bench (benches/model.py, benches/model/), the logic bench (benches/logic.sh, benches/logic/) and the shared bench parts in benches/lib |
 | tools/ | the gm/ID table maker |
 | signoff/ | the sign-off configurations (rovtrack of kind models, cmp_core of kind analog), the copy of the locked limits, the pending list |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet with its plots and their script, the design review table and the design notes |
 | tests/ | short tests, with their cases in tests/cases and the planted faults in tests/faults |

@@ -129,11 +129,11 @@ The LSB is the unit current times the rppd string, so with the fixed bench curre
 | ss_cold | ss, 3.0 V, -40 °C, wcs | 5.544 | ±354.8 |
 | ff_hot | ff, 3.6 V, 105 °C, bcs | 4.687 | ±300.0 |
 
-The LSB is dnl.lsb_mv, the mean step of both comparators' edges from -64 to +64, extracted core, clean-clone CI run at 9a01f44. The span is 64 times it.
+The LSB is dnl.lsb_mv, the mean step of both comparators' edges from -64 to +64, extracted core, clean-clone CI run at d63d066. The span is 64 times it.
 
 ## Electrical characteristics
 
-Unless a row says otherwise, figures are from ngspice with the kit's models in the clean-clone CI run at commit 9a01f44 (`signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`). In the view column, "extracted core" means that the comparator core (one comparator, its strings and its trim) is the C-only extraction of the drawn layout and every other block is a schematic with estimated wire loads. Min and max are taken over the three corners and, where the row has them, 30 fixed-seed mismatch samples a corner. Typical is tt. A blank cell was not measured.
+Unless a row says otherwise, figures are from ngspice with the kit's models in the clean-clone CI run at commit d63d066 (`signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`). In the view column, "extracted core" means that the comparator core (one comparator, its strings and its trim) is the C-only extraction of the drawn layout and every other block is a schematic with estimated wire loads. Min and max are taken over the three corners and, where the row has them, 30 fixed-seed mismatch samples a corner. Typical is tt. A blank cell was not measured.
 
 | parameter | figure | conditions | min | typ | max | unit | limit | view | run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -144,40 +144,40 @@ Unless a row says otherwise, figures are from ngspice with the kit's models in t
 | wake | wake.t_ns | pd released to valid bits, normal mode | 1989.8 | 1990.0 | 1990.0 | ns | 3000 | extracted core | wake |
 | analog power, normal | power.normal_uw | vdda, code 0, e at the window centre, tt only | | 42.7 | | µW | 70 | extracted core | power |
 | analog power, low power | power.lp_uw | as above, lp | | 14.6 | | µW | 20 | extracted core | power |
-| analog power, normal duty | duty.normal_uw | one duty period, code 0, e steady, tt only | | see the results table in README.md | | µW | 15 | extracted core | duty |
-| analog power, low-power duty | duty.lp_uw | as above, lp | | see the results table in README.md | | µW | 10 | extracted core | duty |
-| offset after trim | trim.offset_mv | worst of hi and lo and of 30 samples a corner, trimmed at 3.3 V and 27 °C, held at the corner | | | 1.05 | mV | 2 | extracted core | trim |
-| offset before trim | trim.untrimmed_mv | worst of hi and lo, 30 samples at tt | | | 4.70 | mV | | extracted core | trim |
-| window DAC DNL | dnl.dnl_lsb | worst \|DNL\|, both comparators, threshold -64 to +64, 30 samples at tt | | | 0.36 | LSB | 0.9 | extracted core | dnl |
+| analog power, normal duty | duty.normal_uw | one duty period, code 0, e steady, tt only | | 21.04 (missed) | | µW | 15 | extracted core | duty |
+| analog power, low-power duty | duty.lp_uw | as above, lp | | 11.33 (missed) | | µW | 10 | extracted core | duty |
+| offset after trim | trim.offset_mv | worst of hi and lo and of 30 samples a corner, trimmed at 3.3 V and 27 °C, held at the corner (worst of each corner: 1.66, 1.32, 1.33) | 0.23 | | 1.66 | mV | 2 | extracted core | trim |
+| offset before trim | trim.untrimmed_mv | worst of hi and lo, 30 samples at tt | 0.37 | | 5.15 | mV | | extracted core | trim |
+| window DAC DNL | dnl.dnl_lsb | worst \|DNL\|, both comparators, threshold -64 to +64, 30 samples at tt | 0.09 | | 0.31 | LSB | 0.9 | extracted core | dnl |
 | LSB | dnl.lsb_mv | mean step, nominal part | 4.687 | 5.107 | 5.544 | mV | | extracted core | dnl |
-| lock after a full-span move | track.kick_err_lsb | code at the first rise of `locked` after 0 to +300 mV, against e | 0.10 | 0.10 | 0.36 | LSB | 1 | extracted core | track |
+| lock after a full-span move | track.kick_err_lsb | code at the first rise of `locked` after 0 to +300 mV, against e | 0.09 | 0.09 | 0.37 | LSB | 1 | extracted core | track |
 | code at first lock | track.kick_code_diff | against the code settled at the end of the step | 0 | 0 | 0 | codes | 0 | extracted core | track |
 | e outside the window while locked | track.lock_excess_lsb | at every decision that raises or keeps `locked` | 0 | 0.12 | 0.12 | LSB | 0.25 | extracted core | track |
-| input-referred noise | noise.input_noise_uv | one comparator at its trip point, from 1 kHz through the first stage's response, estimate from .noise | 25.8 | 28.0 | 33.5 | µV rms | | extracted core | noise, `signoff sim` on the working tree after commit fa885d9 |
-| model response agreement | model.resp_err_pct | model against transistors at the same corner | | see the results table in README.md | | % | 15 | model | model |
-| full-span convergence | model.conv_cycles | worst over the model's step set | | see the results table in README.md | | cycles | 40 (goal) | model | model |
-| control area | flow.area_um2 | stock OpenROAD flow on sg13g2_stdcell | | see the results table in README.md | | µm² | | routed layout | flow |
-| control cells | flow.cells | as above | | see the results table in README.md | | | | routed layout | flow |
-| setup and hold slack, slow | flow.slack_slow_ns | slow Liberty, 5% derate | | see the results table in README.md | | ns | ≥ 0 | routed layout | flow |
-| setup and hold slack, fast | flow.slack_fast_ns | fast Liberty, 5% derate | | see the results table in README.md | | ns | ≥ 0 | routed layout | flow |
+| input-referred noise | noise.input_noise_uv | one comparator at its trip point, from 1 kHz through the first stage's response, estimate from .noise | 24.0 | 26.4 | 31.4 | µV rms | | extracted core | noise |
+| model response agreement | model.resp_err_pct | model against transistors at the same corner, code 0, both edges, normal and lp | 7.77 | 7.82 | 10.89 | % | 15 | model against extracted core | model |
+| full-span convergence | model.conv_cycles | worst over starts at -64, 0, +63 and 14 targets, normal mode | 29 | 29 | 29 | cycles | 40 (goal) | model with the control RTL | model |
+| control area | flow.area_um2 | stock OpenROAD flow on sg13g2_stdcell, fill cells not counted | | 9663.5 | | µm² | | routed layout | flow |
+| control cells | flow.cells | as above | | 666 | | | | routed layout | flow |
+| setup and hold slack, slow | flow.slack_slow_ns | slow Liberty (1.08 V, 125 °C), 5% derate, hold sets it | | 0.286 | | ns | ≥ 0 | routed layout, OpenRCX | flow |
+| setup and hold slack, fast | flow.slack_fast_ns | fast Liberty (1.32 V, -40 °C), 5% derate, hold sets it | | 0.122 | | ns | ≥ 0 | routed layout, OpenRCX | flow |
 
 ## Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise is an estimate from a small-signal .noise analysis. The noise bench (benches/noise.sp) biases one extracted comparator core, with the bias block as schematic, at its trip point found by a DC search in the same run. The 1 kΩ source resistors are made noiseless, so the figure is the IP's own, and the rppd string segments make noise.
 
-The noise at the first stage's output, divided by the stage's DC gain from the vfb source, is taken as the input-referred noise. This weights the noise of the strings, the pair, the mirror and the bias by the first stage's own response, which sets what reaches the bit. At the trip that response has a pole at 71 to 87 kHz and falls more slowly than one pole above a few hundred kHz, so a brick wall at π/2 times the pole would read about 20% low. The later stages add their noise divided by the first stage's gain (140 to 190). The integration starts at 1 kHz, because slower flicker noise moves the threshold over milliseconds and counts with the offset's drift.
+The noise at the first stage's output, divided by the stage's DC gain from the vfb source, is taken as the input-referred noise. This weights the noise of the strings, the pair, the mirror and the bias by the first stage's own response, which sets what reaches the bit. At the trip that response has a pole at 64 to 77 kHz and falls more slowly than one pole above a few hundred kHz, so a brick wall at π/2 times the pole would read about 20% low. The later stages add their noise divided by the first stage's gain (140 to 190). The integration starts at 1 kHz, because slower flicker noise moves the threshold over milliseconds and counts with the offset's drift.
 
 | corner | first-stage gain | first-stage -3 dB (kHz) | input density at 10 kHz (nV/√Hz) | rms from 1 kHz (µV) |
 |---|---|---|---|---|
-| tt | 164 | 71.5 | 81.0 | 28.0 |
-| ss_cold | 189 | 87.3 | 72.1 | 25.8 |
-| ff_hot | 143 | 87.0 | 90.0 | 33.5 |
+| tt | 164 | 63.7 | 81.0 | 26.4 |
+| ss_cold | 189 | 76.3 | 72.1 | 24.0 |
+| ff_hot | 143 | 77.2 | 90.0 | 31.4 |
 
-These are `signoff sim signoff/rovtrack.toml noise --corner C` runs on the working tree after commit fa885d9, extracted core. Two 100 kΩ strings alone give 58 nV/√Hz, so the strings are most of the noise, and at under 0.01 LSB rms the noise is far below the trimmed offset. No device's noise total came out negative in these runs, so the kit's negative thermal noise of fully-on switches did not bias the figure.
+These come from the noise bench in the clean-clone CI run at d63d066, extracted core. Two 100 kΩ strings alone give 58 nV/√Hz, so the strings are most of the noise, and at under 0.01 LSB rms the noise is far below the trimmed offset. In earlier runs of the same deck at the three corners (`signoff sim`), no device's noise total came out negative, so the kit's negative thermal noise of fully-on switches did not bias the figure. The CI runs write the same totals (noise_totals.txt) but nothing checks them.
 
 ## Plots
 
-The plots are drawn by `python3 doc/plots.py build/signoff` from the tables that a finished `signoff run signoff/rovtrack.toml` leaves in build/signoff, and from the record of `make model-record` in build/model_record. The commit of that run is the one named with the results table in README.md.
+The plots are drawn by `python3 doc/plots.py build/signoff` from the tables that a finished `signoff run signoff/rovtrack.toml` leaves in build/signoff, and from the record of `make model-record` in build/model_record. The plots in doc/ were drawn from the clean-clone CI run at d63d066, with the record made on the model's parameters fitted at tt in that run (`make model-record AFE_PARAMS=.../spec/model/tt/afe_params.txt`).
 
 ![response against overdrive](response.png)
 

@@ -4,6 +4,30 @@ The CPU table of the plan budgets about 130 CPU minutes for the whole clean-clon
 
 ## Measured runs
 
+The clean-clone CI run at d63d066 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine, with the model, the logic bench, the flow, the duty and noise benches and four faults) passed in 24 min 20 s of wall time and 146.6 CPU minutes (8737 s user and 58 s system, from `/usr/bin/time` around the whole run). Both are within 150 CPU minutes and 30 minutes, but the CPU margin is only 3.4 minutes. cmp_core ended SIGNOFF PASS, and rovtrack SIGNOFF OPEN with 19 of 21 rows met and the two duty power rows pending.
+
+Each run is timed as the span from its deck (or its command) to the end of its log, with up to eight runs sharing the eight cores; the model bench runs three ngspice processes at once, so its span is below its CPU. The spans add up to 144 minutes.
+
+| bench | runs | budget a run | CI, tt | CI, ss_cold | CI, ff_hot | CI total (min) |
+|---|---|---|---|---|---|---|
+| track | 3 | 8 min | 788 s | 522 s | 781 s | 34.9 |
+| response | 3 | 2 min | 181 s | 166 s | 186 s | 8.9 |
+| response_lp | 3 | 3 min | 194 s | 234 s | 164 s | 9.9 |
+| power | 1 | 1 min | 13 s | | | 0.2 |
+| wake | 3 | 1 min | 111 s | 88 s | 111 s | 5.2 |
+| trim | 90 | 15 s | 24 s mean, 30 s max | 23 s mean, 36 s max | 25 s mean, 33 s max | 35.9 |
+| dnl | 33 | 30 s | 26 s mean, 37 s max (31 runs) | 34 s | 31 s | 14.4 |
+| model | 3 | 3 min | 103 s (about 130 s of CPU) | 129 s (about 160 s) | 105 s (about 135 s) | 5.6 (span) |
+| duty | 3 | none in the plan | 548 s | 443 s | 539 s | 25.5 |
+| noise | 3 | none in the plan | 14 s | 11 s | 9 s | 0.6 |
+| logic, reset, flow | 1, 1, 1 | 2, 0.2, 8 min | 18 s, 0 s, 158 s | | | 2.9 |
+
+Every existing bench took 15 to 40% longer than in the run at 9a01f44 (track at tt 788 s against 568 s), with the same decks apart from the idle pin and the bias block's idle switches. The model bench's three processes at once put up to ten runs on the eight cores for part of the run, which may explain part of the slowdown. We did not check it. The duty bench is the largest new item: one run covers 141 µs, 74 µs of it the lp period, at about 107 timepoints a microsecond in idle, where only the clock and its kit buffer switch (doc/notes/duty-idle.md). Its cause is the time step at the clock edges, and it is the next bench to bring down, together with trim.
+
+The CPU figures of the model bench come from `time` around `signoff sim ... model --corner C` on a quieter machine with a normal-mode hold of 0.6 µs (131, 159 and 135 s at tt, ss_cold and ff_hot); the present hold of 1.2 µs adds about 8 µs of normal-mode transient a corner and has not been timed alone.
+
+## The run at 9a01f44
+
 The clean-clone CI run at 9a01f44 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine) passed in 11 min 22 s of wall time and 84 CPU minutes (4990 s user and 31 s system, from `/usr/bin/time` around the whole run), within 150 CPU minutes and 30 minutes on 8 cores. cmp_core ended SIGNOFF PASS, and rovtrack SIGNOFF OPEN with 13 of 18 rows met and the five others pending. The run before it, at 23e23f6 (the same circuits, response_lp with 20 µV edge steps), took 11 min 37 s and 85 CPU minutes.
 
 Each run is one ngspice thread, timed as the span from its deck to the end of its log in build/signoff, with up to eight runs sharing the eight cores; the run times add up to 82 minutes.

@@ -25,15 +25,17 @@ The fitted set is written to afe_params.txt in the run folder, and the model the
 
 ## Results
 
-`signoff sim signoff/rovtrack.toml model --corner C --samples 0` on the working tree with the idle pin in afe (extracted core):
+Model bench in the clean-clone CI run at d63d066 (extracted core):
 
-| corner | t_hi normal, transistor / model (ns) | t_lo normal | t_hi lp | t_lo lp | resp_err_pct | conv_cycles | CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 117.9 / 126.0 | 161.6 / 160.8 | 323.0 / 348.3 | 594.2 / 591.1 | 7.8 (hi, lp) | 29 | 131 s |
-| ss_cold | 110.6 / 118.8 | 159.0 / 159.4 | 290.6 / 322.2 | 570.4 / 575.7 | 10.9 (hi, lp) | 29 | 159 s |
-| ff_hot | 125.9 / 136.2 | 162.1 / 162.2 | 353.3 / 377.9 | 600.6 / 592.1 | 8.1 (hi, normal) | 29 | 135 s |
+| corner | t_hi normal, transistor / model (ns) | t_lo normal | t_hi lp | t_lo lp | resp_err_pct | conv_cycles |
+|---|---|---|---|---|---|---|
+| tt | 117.9 / 125.6 | 161.7 / 161.2 | 323.0 / 348.3 | 594.2 / 591.1 | 7.82 (hi, lp) | 29 |
+| ss_cold | 110.6 / 118.6 | 159.0 / 159.6 | 290.6 / 322.2 | 570.4 / 575.7 | 10.89 (hi, lp) | 29 |
+| ff_hot | 125.9 / 135.7 | 162.1 / 162.4 | 353.3 / 377.9 | 600.6 / 592.1 | 7.77 (hi, normal) | 29 |
 
-The fit's rms residual over the 14 steps is 10 to 13 ns in normal mode and 17 to 35 ns in lp. The model is slow on the rising (hi) edge by 7 to 11% at every corner, because rise and fall share one tau and one clamp and the falling steps weigh as much in the fit. A tau for each direction would close most of it, and we have not needed it against the 15% limit.
+`time` around `signoff sim signoff/rovtrack.toml model --corner C --samples 0` on the working tree before that commit, with a normal-mode hold of 0.6 µs instead of 1.2 µs, gave the same figures within 0.5 ns in 131, 159 and 135 CPU seconds at tt, ss_cold and ff_hot. The longer hold has not been timed alone.
+
+The fit's rms residual over the 14 steps is 10 to 13 ns in normal mode and 17 to 35 ns in lp in that run. The model is slow on the rising (hi) edge by 7 to 11% at every corner, because rise and fall share one tau and one clamp and the falling steps weigh as much in the fit. A tau for each direction would close most of it, and we have not needed it against the 15% limit.
 
 At ss_cold the fitted wake and restart times are 0: the comparator restarts faster than its delay from the clamp, so the model's wake there is its delay alone.
 
