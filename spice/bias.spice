@@ -48,7 +48,7 @@ xub nca1 idleb vdda vdda sg13_hv_pmos w=0.3u l=0.45u ng=1  ; as xuc
 * xcr is emptied in idle and joined to the line at the wake, so the line shares its charge and lands below
 * its bias at once. Below its bias the line only widens the unit device's VSD, which moved a cell's current
 * by about 1% a volt at tt, and the stack then lifts the line from below.
-xcr vbr vss cap_cmim w=25u l=25u  ; 0.93 pF
+xcr vbr vss cap_cmim w=25u l=25u  ; 0.93 pF, lands vbc 124 mV below its bias at the first sample at tt (79 mV at ss_cold)
 xjr vbr idleb vbc vss sg13_hv_nmos w=1u l=0.45u ng=1  ; joins xcr to the line out of idle
 xer vbr idle vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; empties xcr in idle
 
