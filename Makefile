@@ -76,5 +76,5 @@ AFE_PARAMS ?=
 .PHONY: model-record
 model-record:
 	mkdir -p build/model_record
-	iverilog -g2012 -s record_tb -o build/model_record/record_tb.vvp rtl/rovtrack_ctrl.sv model/rovtrack_afe.sv benches/model/record_tb.sv
+	iverilog -g2012 -I benches/lib -s record_tb -o build/model_record/record_tb.vvp rtl/rovtrack_ctrl.sv model/rovtrack_afe.sv benches/model/record_tb.sv
 	vvp -n build/model_record/record_tb.vvp +record=build/model_record/record.txt +afe_time_step=1 $(if $(AFE_PARAMS),+afe_params=$(AFE_PARAMS))

@@ -11,7 +11,7 @@ blpb lpb 0 v=v(vdda)*(1-v(mlp))
 vmpd mpd 0 0
 bpd pd 0 v=v(vdda)*v(mpd)
 bpdb pdb 0 v=v(vdda)*(1-v(mpd))
-xb vdda 0 ibias lp lpb 0 vdda vbp vbu vbc bias
+xb vdda 0 ibias lp lpb 0 vdda vbp vbu vbc vbt bias
 
 * INPUTS
 * Differential drive around 0.75 V: vtrip holds the found trip, vstep the steps around it.

@@ -8,7 +8,7 @@ mkdir -p "$work"
 command -v iverilog >/dev/null || { echo "logic: iverilog not found" >&2; exit 1; }
 command -v vvp >/dev/null || { echo "logic: vvp not found" >&2; exit 1; }
 
-iverilog -g2012 -s logic_tb -o "$work/logic_tb.vvp" \
+iverilog -g2012 -I "$root/benches/lib" -s logic_tb -o "$work/logic_tb.vvp" \
   "$root/rtl/rovtrack_ctrl.sv" "$root/model/rovtrack_afe.sv" \
   "$root/benches/logic/logic_reference.sv" "$root/benches/logic/logic_tb.sv"
 

@@ -238,8 +238,8 @@ def main():
     print(f"resp_err_worst = {key}")
 
     converge_log = icarus(work, "converge_tb",
-                          [os.path.join(ROOT, "rtl", "rovtrack_ctrl.sv"), afe,
-                           os.path.join(ROOT, "benches", "model", "converge_tb.sv")],
+                          ["-I", os.path.join(ROOT, "benches", "lib"), os.path.join(ROOT, "rtl", "rovtrack_ctrl.sv"),
+                           afe, os.path.join(ROOT, "benches", "model", "converge_tb.sv")],
                           [f"+afe_params={params_path}", "+afe_time_step=2"])
     converge = read_figures(converge_log, ["conv_cycles", "conv_failures"])
     if converge["conv_failures"] > 0:

@@ -7,7 +7,7 @@ rovtrack comparator input-referred noise, an estimate from .noise on the extract
 vvdda vdda 0 {vdd}
 vvdvdd dvdd 0 {dvdd}
 iibias vdda ibias 1u
-xbias vdda 0 ibias lp_a lpb_a 0 vdda vbp vbu vbc bias
+xbias vdda 0 ibias lp_a lpb_a 0 vdda vbp vbu vbc vbt bias
 
 * CONVERTER SOURCES, 1 KOHM EACH
 * The source resistors are noiseless, so the figure is the IP's own noise and not the converter's.
@@ -35,7 +35,7 @@ xbt4 t4_d low dvdd 0 sg13g2_buf_1
 xlt4 vdda dvdd 0 t4_d sel_a selb_a lshift
 
 * CORE AND ITS LOAD
-xcore vdda dvdd 0 vfb vref inp inn out pd_a pdb_a vbp vbu vbc t0_a t1_a t2_a t3_a t0b_a t1b_a t2b_a t3b_a
+xcore vdda dvdd 0 vfb vref inp inn out pd_a pdb_a vbp vbu vbt t0_a t1_a t2_a t3_a t0b_a t1b_a t2b_a t3b_a
 + selb_a sel_a cmp_core
 xload q out dvdd 0 sg13g2_buf_1
 

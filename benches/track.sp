@@ -4,6 +4,11 @@ rovtrack tracking run, afe with the control in co-simulation
 .param vref0=0.75 vfb0=0.75 trim_hi=0 trim_lo=0 pd_on=0 lp_on=0
 .include "$ROOT/benches/lib/harness.spice"
 .include "$ROOT/benches/lib/loop.spice"
+
+* CLOCK
+* 2 MHz through a kit buffer
+vclock a_clk 0 pulse(0 {dvdd} 0 100p 100p 249.9n 500n)
+xbclk clk a_clk dvdd 0 sg13g2_buf_1
 .model rovtrack_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rovtrack_ctrl.vvp"]
 
 * ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which more than doubles the

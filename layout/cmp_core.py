@@ -26,6 +26,9 @@ OUT = "build/gds/cmp_core.gds"
 PITCH = 0.6  # tracks and spines
 V = 0.095  # half a via
 PORTS = "vdda dvdd vss vfb vref inp inn out pd pdb vbp vbu vbc t0 t1 t2 t3 t0b t1b t2b t3b selr self".split()
+# The unit line vbu takes the first spine, beside vdda, and the track next to the shared nets in the trim channel.
+# Beside the cascode pin vbc, which goes to vdda in idle, the two cores' 13 fF kicked it by about 1 mV at each wake.
+QUIET = "vbu"
 
 lib = gdstk.Library("rovtrack", unit=1e-6, precision=1e-9)
 top = lib.new_cell("cmp_core")
@@ -216,7 +219,7 @@ class Channel:
         downs = above.nets if above else set()
         shared = sorted(ups & downs, key=lambda net: (self.pull(net), net))
         below_only = sorted(ups - downs, key=lambda net: (self.breadth(net, below), net))
-        above_only = sorted(downs - ups, key=lambda net: (self.breadth(net, above), net))[::-1]
+        above_only = sorted(downs - ups, key=lambda net: (self.breadth(net, above), net == QUIET, net))[::-1]
         order = below_only + [None if n % 2 else shared[n // 2] for n in range(2 * len(shared) - 1)] + above_only
         self.tracks = {net: y0 + PITCH * (n + 1) for n, net in enumerate(order) if net}
         self.top = y0 + PITCH * (len(order) + 1)
@@ -261,7 +264,7 @@ def spines(x0):
     for channel in channels:
         for net, y in channel.tracks.items():
             seen.setdefault(net, []).append(y)
-    joined = [net for net in dict.fromkeys(PORTS + sorted(seen)) if net in PORTS or len(seen[net]) > 1]
+    joined = [net for net in dict.fromkeys([QUIET] + PORTS + sorted(seen)) if net in PORTS or len(seen[net]) > 1]
     x_of = {net: x0 - PITCH * n for n, net in enumerate(joined)}
     for net, x in x_of.items():
         y0, y1 = min(seen[net]), max(max(seen[net]), min(seen[net]) + 1.0)
@@ -339,7 +342,7 @@ def main():
     trim, islands = trim_row(strings)
 
     # THE COMPARATOR: its PMOS row above one channel and its NMOS row below, each net's terminals close in x
-    na, n1, n2, n3, n4, n5, tail, st, sl, ss = ("xcmp_" + net for net in "na n1 n2 n3 n4 n5 tail st sl ss".split())
+    na, n1, n2, n3, n4, n5, tail, st, sl, ss, foot = ("xcmp_" + net for net in "na n1 n2 n3 n4 n5 tail st sl ss foot".split())
     # input pair in common centroid A B B A A B B A (A is xp1 on inn, B xp2 on inp), a finger of 8 um each
     pair = [pmos_dummy(8, 0.63)] + [pmos(*((na, "inn", tail) if c == "A" else (n1, "inp", tail)), 8, 0.63) for c in "ABBAABBA"]
     pair += [pmos_dummy(8, 0.63)]
@@ -347,12 +350,12 @@ def main():
     loads = [pmos_dummy(1, 4), pmos(n2, "vbp", sl, 25, 4, 25), pmos(ss, "vbp", "vdda", 2, 4, 2), pmos_dummy(1, 4)]
     prow = Row((0.0, pair), (width(pair) + 1.0, switches + loads))
     # NMOS mirror interdigitated A B B A (A is xn1, B xn2, two fingers of 3 um each) between dummies, the clamped
-    # stage, the starved and full-swing inverters, and beside them in n-well islands of the NMOS row their PMOS
-    # on vdda, and xp10 on dvdd, so that n3 (the starved node), n4 and n5 stay short and on one side
+    # stage, the foot switch, the starved and full-swing inverters, and beside them in n-well islands of the NMOS
+    # row their PMOS on vdda, and xp10 on dvdd, so that n3 (the starved node), n4 and n5 stay short and on one side
     mirror = [nmos_dummy(3, 5)] + [nmos(na if c == "A" else n1, na, "vss", 3, 5) for c in "ABBA"] + [nmos_dummy(3, 5)]
     stage = [nmos(n2, n1, "vss", 6, 1, 12), nmos(n2, n2, n1, 0.5, 1), nmos(n1, n1, n2, 0.5, 1)]
-    chain_n = [nmos(n3, n2, "vss", 0.5, 1), nmos(n4, n3, "vss", 1, 0.45), nmos(n5, n4, "vss", 0.5, 0.45),
-               nmos("out", n5, "vss", 0.5, 0.45)]
+    chain_n = [nmos(foot, "pdb", "vss", 0.5, 0.45), nmos(n3, n2, foot, 0.5, 1), nmos(n4, n3, "vss", 1, 0.45),
+               nmos(n5, n4, "vss", 0.5, 0.45), nmos("out", n5, "vss", 0.5, 0.45)]
     chain_p = [pmos(n3, "pd", ss, 1, 0.45), pmos(n3, "pdb", "vdda", 0.5, 0.45), pmos(n4, n3, "vdda", 0.5, 1),
                pmos(n5, n4, "vdda", 1, 0.45)]
     xp10 = pmos("out", n5, "dvdd", 2, 0.45)

@@ -101,12 +101,14 @@ module rovtrack_ctrl (
   logic       decide;
   logic       sleep;       // the burst ends and idle starts
   logic       burst_done;  // the burst caught the window or took its last decision
+  logic       going_idle;  // the analog side is idle after this edge
 
   assign mode_change = (lp != lp_seen) || (test != test_seen);
   assign blank       = lp ? BLANK_LP : BLANK_NORMAL;
   assign ready       = !pd && !mode_change && !idle && delay == 7'd0;
   assign sleep       = ready && duty && !test && burst_done;
   assign decide      = ready && !sleep;
+  assign going_idle  = !pd && !mode_change && (idle ? delay != 7'd0 && duty : sleep);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -279,6 +281,13 @@ module rovtrack_ctrl (
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       dac_hi_r <= 7'd1;
+      dac_hi_f <= 7'd0;
+      dac_lo_r <= 7'd0;
+      dac_lo_f <= 7'd0;
+    end else if (going_idle) begin
+      // Every cell is switched off through its own switch in idle, so at the wake it comes back at
+      // the edge of its enable, where the kick dummies take back its charge from the unit line.
+      dac_hi_r <= 7'd0;
       dac_hi_f <= 7'd0;
       dac_lo_r <= 7'd0;
       dac_lo_f <= 7'd0;

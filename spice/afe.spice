@@ -9,7 +9,7 @@
 + out_lo
 
 * BIAS
-xbias vdda vss ibias lp_a lpb_a idle_a idleb_a vbp vbu vbc bias
+xbias vdda vss ibias lp_a lpb_a idle_a idleb_a vbp vbu vbc vbt bias
 
 * WINDOW DACS
 xdhr vdda inn_hi vbu vbc hr0_a hr1_a hr2_a hr3_a hr4_a hr5_a hr6_a hr0b_a hr1b_a hr2b_a hr3b_a hr4b_a hr5b_a hr6b_a idac
@@ -18,10 +18,11 @@ xdlr vdda inn_lo vbu vbc lr0_a lr1_a lr2_a lr3_a lr4_a lr5_a lr6_a lr0b_a lr1b_a
 xdlf vdda inp_lo vbu vbc lf0_a lf1_a lf2_a lf3_a lf4_a lf5_a lf6_a lf0b_a lf1b_a lf2b_a lf3b_a lf4b_a lf5b_a lf6b_a idac
 
 * COMPARATOR CORES
-* trim bit 4 picks the string: clear steers to R, set to F
-xchi vdda dvdd vss vfb vref inp_hi inn_hi chi pd_a pdb_a vbp vbu vbc th0_a th1_a th2_a th3_a
+* trim bit 4 picks the string: clear steers to R, set to F; the cores' cascode pin serves only their
+* trim cells, so it takes the trim line
+xchi vdda dvdd vss vfb vref inp_hi inn_hi chi pd_a pdb_a vbp vbu vbt th0_a th1_a th2_a th3_a
 + th0b_a th1b_a th2b_a th3b_a th4b_a th4_a cmp_core
-xclo vdda dvdd vss vfb vref inp_lo inn_lo out_lo pd_a pdb_a vbp vbu vbc tl0_a tl1_a tl2_a tl3_a
+xclo vdda dvdd vss vfb vref inp_lo inn_lo out_lo pd_a pdb_a vbp vbu vbt tl0_a tl1_a tl2_a tl3_a
 + tl0b_a tl1b_a tl2b_a tl3b_a tl4b_a tl4_a cmp_core
 
 * PD HOLD ON THE HI OUTPUT
@@ -41,6 +42,7 @@ xsh vfb vref sh_a shb_a vdda vss inshort
 * estimates for the nets between blocks, about 0.1 fF/um; the drawn cores carry their own
 cw_vbu vbu vss 200f
 cw_vbc vbc vss 200f
+cw_vbt vbt vss 100f
 cw_vbp vbp vss 100f
 cw_vfb vfb vss 100f
 cw_vref vref vss 100f

@@ -34,7 +34,10 @@ xc1 n2 n2 n1 vss sg13_hv_nmos w=0.5u l=1u ng=1  ; clamp high, n2 near n1 plus on
 xc2 n1 n1 n2 vss sg13_hv_nmos w=0.5u l=1u ng=1  ; clamp low
 
 * STARVED INVERTER
-xn6 n3 n2 vss vss sg13_hv_nmos w=0.5u l=1u ng=1  ; 0.2 uA at the centre of the clamps
+* A bit at 1 enters pd with n2 at the high clamp, and only leakage pulls it down, so the foot switch
+* xnf cuts xn6 from vss in pd. Otherwise xn6 conducts against xp7 for most of every duty idle time.
+xn6 n3 n2 foot vss sg13_hv_nmos w=0.5u l=1u ng=1  ; 0.2 uA at the centre of the clamps
+xnf foot pdb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1  ; 0.6 mV at 0.2 uA (tt) against n2's trip of 0.66 V
 xp7 n3 pdb vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1  ; holds the bit at 0 in pd
 
 * FULL-SWING INVERTERS

@@ -4,7 +4,8 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FILES = ["rtl/rovtrack_ctrl.sv", "model/rovtrack_afe.sv", "benches/logic/logic_reference.sv",
-         "benches/logic/logic_tb.sv", "benches/logic.sh"]
+         "benches/logic/logic_tb.sv", "benches/logic.sh", "benches/lib/control_pins.svh",
+         "benches/lib/control_checks.svh", "benches/lib/mode_timing.svh", "benches/lib/tracking_loop.svh"]
 
 
 def copy_bench(tmp_path):
@@ -18,6 +19,13 @@ def run_bench(project):
     env = dict(os.environ, SIGNOFF_DIR=str(project / "work"))
     return subprocess.run(["sh", str(project / "benches" / "logic.sh")], capture_output=True, text=True,
                           env=env, timeout=300)
+
+
+def test_copied_bench_runs_clean(tmp_path):
+    # the failure cases below only mean something if the copy itself is complete
+    result = run_bench(copy_bench(tmp_path))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "failures = 0" in result.stdout
 
 
 def test_compile_error_fails(tmp_path):

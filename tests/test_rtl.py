@@ -7,6 +7,8 @@ import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 RTL = os.path.join(ROOT, "rtl", "rovtrack_ctrl.sv")
+RTL_TESTS = os.path.join(ROOT, "tests", "rtl")
+BENCH_LIB = os.path.join(ROOT, "benches", "lib")
 
 
 def tool(name):
@@ -25,6 +27,15 @@ def copy_project(destination):
     return str(destination)
 
 
+def edit(path, old, new):
+    with open(path) as handle:
+        text = handle.read()
+    edited = text.replace(old, new)
+    assert edited != text, f"{old!r} not found in {path}"
+    with open(path, "w") as handle:
+        handle.write(edited)
+
+
 def figure(output, name):
     found = re.findall(rf"^{re.escape(name)} = (\S+)$", output, re.MULTILINE)
     assert len(found) == 1, f"expected one '{name} = ' line in:\n{output}"
@@ -34,34 +45,29 @@ def figure(output, name):
 # STEP RULE
 
 
-def test_step_rule_in_icarus(tmp_path):
-    bench = os.path.join(ROOT, "tests", "rtl", "tb_step_rule.sv")
-    image = str(tmp_path / "tb_step_rule.vvp")
-    build = run([tool("iverilog"), "-g2012", "-Wall", "-o", image, RTL, bench], tmp_path)
+def ideal_bench(tmp_path, top, label):
+    sources = [RTL, os.path.join(RTL_TESTS, "ideal_window.sv"), os.path.join(RTL_TESTS, f"{top}.sv")]
+    image = str(tmp_path / f"{top}.vvp")
+    build = run([tool("iverilog"), "-g2012", "-Wall", "-I", RTL_TESTS, "-I", BENCH_LIB, "-o", image] + sources, tmp_path)
     assert build.returncode == 0, build.stdout + build.stderr
     result = run([tool("vvp"), "-n", image], tmp_path)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
-    assert "MISS" not in output
-    summary = re.findall(r"^step rule: (\d+) checks, (\d+) failures$", output, re.MULTILINE)
+    assert not re.search(r"^FAIL ", output, re.MULTILINE), output
+    summary = re.findall(rf"^{label}: (\d+) checks, (\d+) failures$", output, re.MULTILINE)
     assert len(summary) == 1, output
     checks, failures = map(int, summary[0])
+    return output, checks, failures
+
+
+def test_step_rule_in_icarus(tmp_path):
+    output, checks, failures = ideal_bench(tmp_path, "tb_step_rule", "step rule")
     assert failures == 0 and checks > 500
     assert re.search(r"^full span worst = (1[0-3]|[1-9]) decisions$", output, re.MULTILINE), output
 
 
 def test_duty_mode_in_icarus(tmp_path):
-    bench = os.path.join(ROOT, "tests", "rtl", "tb_duty.sv")
-    image = str(tmp_path / "tb_duty.vvp")
-    build = run([tool("iverilog"), "-g2012", "-Wall", "-o", image, RTL, bench], tmp_path)
-    assert build.returncode == 0, build.stdout + build.stderr
-    result = run([tool("vvp"), "-n", image], tmp_path)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "MISS" not in output
-    summary = re.findall(r"^duty: (\d+) checks, (\d+) failures$", output, re.MULTILINE)
-    assert len(summary) == 1, output
-    checks, failures = map(int, summary[0])
+    output, checks, failures = ideal_bench(tmp_path, "tb_duty", "duty")
     assert failures == 0 and checks > 1000
 
 
@@ -77,49 +83,38 @@ def test_make_builds_the_cosimulation_image(tmp_path):
 # RESET TEST
 
 
+def run_reset(project, work):
+    return run([os.path.join(project, "benches", "reset.sh")], project, env={**os.environ, "SIGNOFF_DIR": str(work)})
+
+
 def test_reset_leaves_no_unknown_output(tmp_path):
-    result = run([os.path.join(ROOT, "benches", "reset.sh")], ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    result = run_reset(ROOT, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.strip() == "x_outputs = 0"
 
 
 def test_reset_counts_a_register_with_a_synchronous_reset_only(tmp_path):
     project = copy_project(tmp_path)
-    path = os.path.join(project, "rtl", "rovtrack_ctrl.sv")
-    with open(path) as handle:
-        text = handle.read()
-    garbled = text.replace(
-        "always_ff @(posedge clk or negedge reset_n)\n    if (!reset_n) code <= 7'd0;",
-        "always_ff @(posedge clk)\n    if (!reset_n) code <= 7'd0;",
-    )
-    assert garbled != text
-    with open(path, "w") as handle:
-        handle.write(garbled)
-    result = run([os.path.join(project, "benches", "reset.sh")], project, env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
+    edit(os.path.join(project, "rtl", "rovtrack_ctrl.sv"),
+         "always_ff @(posedge clk or negedge reset_n)\n    if (!reset_n) code <= 7'd0;",
+         "always_ff @(posedge clk)\n    if (!reset_n) code <= 7'd0;")
+    result = run_reset(project, tmp_path / "run")
     assert result.returncode == 0, result.stdout + result.stderr
     assert figure(result.stdout, "x_outputs") == 7
 
 
 def test_reset_fails_on_rtl_that_does_not_compile(tmp_path):
     project = copy_project(tmp_path)
-    path = os.path.join(project, "rtl", "rovtrack_ctrl.sv")
-    with open(path) as handle:
-        text = handle.read()
-    with open(path, "w") as handle:
-        handle.write(text.replace("endmodule", ""))
-    result = run([os.path.join(project, "benches", "reset.sh")], project, env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
+    edit(os.path.join(project, "rtl", "rovtrack_ctrl.sv"), "endmodule", "")
+    result = run_reset(project, tmp_path / "run")
     assert result.returncode != 0
     assert "x_outputs" not in result.stdout
 
 
 def test_reset_fails_without_a_result_line(tmp_path):
     project = copy_project(tmp_path)
-    path = os.path.join(project, "tests", "cases", "reset_tb.sv")
-    with open(path) as handle:
-        text = handle.read()
-    with open(path, "w") as handle:
-        handle.write(text.replace('$display("x_outputs = %0d", $countones(unknown));', ""))
-    result = run([os.path.join(project, "benches", "reset.sh")], project, env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
+    edit(os.path.join(project, "tests", "cases", "reset_tb.sv"), '$display("x_outputs = %0d", $countones(unknown));', "")
+    result = run_reset(project, tmp_path / "run")
     assert result.returncode != 0
     assert "x_outputs" not in result.stdout
 

@@ -1,7 +1,5 @@
-* CLOCK AND RESET
-* 2 MHz through a kit buffer; rst_n is released between clock edges
-vclock a_clk 0 pulse(0 {dvdd} 0 100p 100p 249.9n 500n)
-xbclk clk a_clk dvdd 0 sg13g2_buf_1
+* RESET
+* The deck makes the 2 MHz clock on node clk. rst_n is released between clock edges.
 vrst a_rst 0 pwl(0 0 1.1u 0 1.1001u {dvdd})
 xbrst rst_n a_rst dvdd 0 sg13g2_buf_1
 

@@ -11,14 +11,9 @@ module logic_reference (
     input logic raw_lo
 );
 
-  // MODE TIMING
-  localparam int BLANK_NORMAL = 4;
-  localparam int BLANK_LP = 12;
-  localparam int PERIOD_NORMAL = 2;
-  localparam int PERIOD_LP = 7;
-  localparam int IDLE_NORMAL = 32;
-  localparam int IDLE_LP = 128;
-  localparam int BURST_MAX = 16;
+  `include "mode_timing.svh"
+
+  // STEP AND RANGE
   localparam int STEP_MAX = 64;
   localparam int K_MAX = 63;
   localparam int K_MIN = -64;

@@ -2,47 +2,9 @@
 
 module logic_tb;
 
-  // PINS
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       pd = 1'b1;
-  logic       lp = 1'b0;
-  logic       duty = 1'b0;
-  logic       test = 1'b0;
-  logic       test_short = 1'b0;
-  logic [6:0] test_code = 7'd0;
-  logic [4:0] trim_hi = 5'd0;
-  logic [4:0] trim_lo = 5'd0;
-  real        vref = 0.75;
-  real        vfb = 0.75;
-  logic       cmp_hi, cmp_lo;
-  logic [6:0] code;
-  logic       locked, valid, bit_hi, bit_lo;
-  logic       afe_pd, afe_lp, afe_short, afe_idle;
-  logic [6:0] dac_hi_r, dac_hi_f, dac_lo_r, dac_lo_f;
-
-  rovtrack_ctrl dut (.*);
-
-  rovtrack_afe afe (
-      .vdda(3.3),
-      .dvdd(1.2),
-      .vss(0.0),
-      .vfb(vfb),
-      .vref(vref),
-      .ibias(1.0e-6),
-      .pd(afe_pd),
-      .lp(afe_lp),
-      .short(afe_short),
-      .idle(afe_idle),
-      .dac_hi_r,
-      .dac_hi_f,
-      .dac_lo_r,
-      .dac_lo_f,
-      .trim_hi,
-      .trim_lo,
-      .out_hi(cmp_hi),
-      .out_lo(cmp_lo)
-  );
+  `include "tracking_loop.svh"
+  `include "control_checks.svh"
+  `include "mode_timing.svh"
 
   logic_reference expected (
       .clk,
@@ -62,14 +24,7 @@ module logic_tb;
     forever #250 clk = ~clk;
   end
 
-  // MODE TIMING
-  localparam int BLANK_NORMAL = 4;
-  localparam int BLANK_LP = 12;
-  localparam int PERIOD_NORMAL = 2;
-  localparam int PERIOD_LP = 7;
-  localparam int IDLE_NORMAL = 32;
-  localparam int IDLE_LP = 128;
-  localparam int BURST_MAX = 16;
+  // LIMITS
   localparam int FULL_SPAN_DECISIONS = 13;
   localparam real TRIM_STEP = 0.1;  // LSB, one tap unit at 10 kOhm of 100 kOhm
 
@@ -82,27 +37,7 @@ module logic_tb;
     vfb = vref + value * lsb;
   endtask
 
-  // CHECKS
-  int failures = 0;
-  int checks = 0;
-  string case_name = "reset";
-
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL %0t %s: %s", $time, case_name, what);
-    end
-  endtask
-
-  function automatic int k_of(input logic [6:0] value);
-    return $signed(value);
-  endfunction
-
-  function automatic int threshold(input logic [6:0] r, input logic [6:0] f);
-    return (r[6] + r[5:0]) - (f[6] + f[5:0]);
-  endfunction
-
+  // DAC AND TRIM WORDS
   function automatic bit word_ok(input logic [6:0] r, input logic [6:0] f);
     if (r != 0 && f != 0) return 0;
     if (r[6] && r[5:0] != 6'd63) return 0;
@@ -117,10 +52,6 @@ module logic_tb;
   function automatic int abs_of(input int value);
     return value < 0 ? -value : value;
   endfunction
-
-  int t_hi, t_lo;
-  assign t_hi = threshold(dac_hi_r, dac_hi_f);
-  assign t_lo = threshold(dac_lo_r, dac_lo_f);
 
   // CASE BOOKKEEPING
   // Every traced signal counts once a case, at its first miss, so a case that
@@ -176,13 +107,18 @@ module logic_tb;
     real error;
     if (!rst_n) return;
 
-    trace_check(word_ok(dac_hi_r, dac_hi_f) && word_ok(dac_lo_r, dac_lo_f) && t_hi == t_lo + 1, DACS,
-                $sformatf("DAC words hi %b/%b lo %b/%b break the encoding", dac_hi_r, dac_hi_f, dac_lo_r,
-                          dac_lo_f));
+    if (afe_idle)
+      trace_check(dacs_off, DACS, $sformatf("DAC words hi %b/%b lo %b/%b in idle, where every cell is off",
+                                            dac_hi_r, dac_hi_f, dac_lo_r, dac_lo_f));
+    else
+      trace_check(word_ok(dac_hi_r, dac_hi_f) && word_ok(dac_lo_r, dac_lo_f) && t_hi == t_lo + 1, DACS,
+                  $sformatf("DAC words hi %b/%b lo %b/%b break the encoding", dac_hi_r, dac_hi_f, dac_lo_r,
+                            dac_lo_f));
     if (!expected.known) return;
 
     shown = test ? k_of(test_code) : expected.k;
-    trace_check(t_lo == shown, K, $sformatf("window threshold %0d, expected %0d", t_lo, shown));
+    if (!afe_idle)
+      trace_check(t_lo == shown, K, $sformatf("window threshold %0d, expected %0d", t_lo, shown));
     if (!test) begin
       if (expected.valid || expected.idle)
         trace_check(k_of(code) == expected.code, CODE, $sformatf("code %0d, expected %0d", k_of(code),
@@ -225,10 +161,10 @@ module logic_tb;
       end
     end
 
-    differs = !test && (t_lo != expected.k || locked != expected.locked || valid != expected.valid
+    differs = !test && ((!afe_idle && t_lo != expected.k) || locked != expected.locked || valid != expected.valid
                         || afe_idle != expected.idle
                         || ((expected.valid || expected.idle) && k_of(code) != expected.code));
-    if (differs) expected.follow(t_lo, k_of(code), locked, valid, afe_idle);
+    if (differs) expected.follow(afe_idle ? expected.k : t_lo, k_of(code), locked, valid, afe_idle);
   endtask
 
   // STEERING
@@ -251,30 +187,6 @@ module logic_tb;
       waited++;
     end while (!expected.decided && waited < 300);
     if (!expected.decided) check(1'b0, "no decision due within 300 cycles");
-  endtask
-
-  // Decisions until code reaches window, or -1.
-  task automatic reach(input int window, input int limit, output int taken);
-    taken = -1;
-    for (int n = 1; n <= limit; n++) begin
-      next_decision();
-      if (k_of(code) == window) begin
-        taken = n;
-        break;
-      end
-    end
-  endtask
-
-  // Decisions until locked is high on window, or -1.
-  task automatic settle(input int window, input int limit, output int taken);
-    taken = -1;
-    for (int n = 1; n <= limit; n++) begin
-      next_decision();
-      if (locked && k_of(code) == window) begin
-        taken = n;
-        break;
-      end
-    end
   endtask
 
   task automatic lock_on(input int window);
@@ -319,15 +231,18 @@ module logic_tb;
     burst_locked.delete();
 
     while (afe_idle) edges(1);
-    while (!afe_idle) edges(1);
+    while (!afe_idle) begin
+      last_k = t_lo;
+      edges(1);
+    end
 
     for (int b = 0; b < count; b++) begin
       idle_length = 0;
       held_code = k_of(code);
-      held_k = t_lo;
+      held_k = last_k;
       holds = 1;
       while (afe_idle && idle_length < 400) begin
-        holds &= k_of(code) == held_code && t_lo == held_k && !valid && !locked && afe_pd;
+        holds &= k_of(code) == held_code && dacs_off && !valid && !locked && afe_pd;
         idle_length++;
         if (b == 0 && idle_length == 5 && set_idle_e) begin
           drive_point();
@@ -336,7 +251,8 @@ module logic_tb;
         edges(1);
       end
       check(idle_length == (lp ? IDLE_LP : IDLE_NORMAL), $sformatf("burst %0d: idle of %0d cycles", b, idle_length));
-      check(holds, $sformatf("burst %0d: code or window moved, or valid or locked high, in idle", b));
+      check(holds, $sformatf("burst %0d: code moved, a DAC cell on, or valid or locked high, in idle", b));
+      check(t_lo == held_k, $sformatf("burst %0d: wakes on window %0d after sleeping on %0d", b, t_lo, held_k));
 
       start_k = t_lo;
       last_k = t_lo;
@@ -367,6 +283,13 @@ module logic_tb;
       check(moves_ok, $sformatf("burst %0d: window moved between decisions", b));
       check(abs_of(burst_first_move[b]) <= 1, $sformatf("burst %0d: first move of %0d", b, burst_first_move[b]));
     end
+  endtask
+
+  // Leaves on the drive point `count` edges into the next idle time.
+  task automatic into_idle(input int count);
+    while (!afe_idle) edges(1);
+    edges(count);
+    drive_point();
   endtask
 
   // Locked must stay low through every decision of a burst but its last, and must be
@@ -592,8 +515,9 @@ module logic_tb;
   endtask
 
 
-  // CASES
-  int taken, held, list_windows[6];
+  // CLAMP
+  // From a lock on `from`, e beyond the rail gives a partial move to the rail and then
+  // decisions that cannot move k, against the windows in want_k. e then comes back inside.
   int sequence_k[8];
   int want_k[8];
 
@@ -603,8 +527,74 @@ module logic_tb;
     return 1;
   endfunction
 
+  task automatic clamp(input int from, input real beyond, input real back, input int first, input int window);
+    int taken, rail;
+    bit rail_word;
+    rail = want_k[7];
+    lock_on(from);
+    next_decision();
+    set_e(beyond);
+    for (int n = 0; n < 8; n++) begin
+      next_decision();
+      sequence_k[n] = t_lo;
+      check(!locked, $sformatf("locked at decision %0d toward the rail", n));
+    end
+    check(same_sequence(), $sformatf(
+          "windows %0d %0d %0d %0d %0d %0d toward %0d", sequence_k[0], sequence_k[1], sequence_k[2],
+          sequence_k[3], sequence_k[4], sequence_k[5], rail));
+    rail_word = rail > 0 ? dac_hi_r == 7'b1111111 && dac_hi_f == 0 : dac_lo_f == 7'b1111111 && dac_lo_r == 0;
+    check(valid && k_of(code) == rail && rail_word,
+          $sformatf("code %0d with %s at %0d as 63 plus the extra unit", rail, rail > 0 ? "hi" : "lo",
+                    rail > 0 ? 64 : -64));
+    set_e(back);
+    next_decision();
+    check(k_of(code) == first, $sformatf("first move after the clamp goes to %0d", k_of(code)));
+    settle(window, 6, taken);
+    check(taken > 0, $sformatf("no lock on %0d after the clamp", window));
+  endtask
+
+  // MODE CHANGE MID-SEARCH
+  // Two decisions into a search toward e, then on to the drive point for the change.
+  task automatic search_toward(input real target, output int held);
+    set_e(target);
+    next_decision();
+    next_decision();
+    held = t_lo;
+    drive_point();
+  endtask
+
+  task automatic relock(input int window, input string what);
+    int taken;
+    settle(window, 16, taken);
+    check(taken > 0, $sformatf("no lock on %0d %s", window, what));
+  endtask
+
+  // Test mode takes the forced window at once and shows the bits on it after the
+  // blanking, then its exit blanks and restarts the search with step 1.
+  task automatic test_mid_search(input real target, input int forced, input int wait_edges, input bit want_hi,
+                                 input bit want_lo, input int step, input int window);
+    int held;
+    search_toward(target, held);
+    test = 1'b1;
+    test_code = 7'(forced);
+    edges(1);
+    check(t_lo == forced && t_hi == forced + 1, "test entry: DACs do not take test_code");
+    edges(wait_edges);
+    check(t_lo == forced && bit_hi == want_hi && bit_lo == want_lo,
+          $sformatf("test: window %0d, bits %0b%0b", t_lo, bit_hi, bit_lo));
+    drive_point();
+    test = 1'b0;
+    blanking(lp ? BLANK_LP : BLANK_NORMAL, held, held + step, "test exit mid-search");
+    relock(window, "after test");
+  endtask
+
+  // CASES
+  int taken, held, list_windows[6];
+
   initial begin
     $timeformat(-9, 1, " ns", 0);
+    case_name = "reset";
+    pd = 1'b1;  // the first case is the wake
     #1 lsb = afe.lsb;
     set_e(0.5);
     #2000 rst_n = 1'b1;
@@ -626,46 +616,12 @@ module logic_tb;
 
     // Clamp at +63: a partial move to the rail, then decisions that cannot move k
     begin_case("clamp_high");
-    lock_on(40);
-    next_decision();
-    set_e(70.0);
-    for (int n = 0; n < 8; n++) begin
-      next_decision();
-      sequence_k[n] = t_lo;
-      check(!locked, $sformatf("locked at decision %0d toward the rail", n));
-    end
     want_k = '{41, 43, 47, 55, 63, 63, 63, 63};
-    check(same_sequence(), $sformatf(
-          "windows %0d %0d %0d %0d %0d %0d toward +63", sequence_k[0], sequence_k[1], sequence_k[2],
-          sequence_k[3], sequence_k[4], sequence_k[5]));
-    check(valid && k_of(code) == 63 && dac_hi_r == 7'b1111111 && dac_hi_f == 0,
-          "code +63 with hi at +64 as 63 plus the extra unit");
-    set_e(61.5);
-    next_decision();
-    check(k_of(code) == 62, $sformatf("first move after the clamp goes to %0d", k_of(code)));
-    settle(61, 6, taken);
-    check(taken > 0, "no lock on 61 after the clamp");
+    clamp(40, 70.0, 61.5, 62, 61);
 
     begin_case("clamp_low");
-    lock_on(-41);
-    next_decision();
-    set_e(-70.0);
-    for (int n = 0; n < 8; n++) begin
-      next_decision();
-      sequence_k[n] = t_lo;
-      check(!locked, $sformatf("locked at decision %0d toward the rail", n));
-    end
     want_k = '{-42, -44, -48, -56, -64, -64, -64, -64};
-    check(same_sequence(), $sformatf(
-          "windows %0d %0d %0d %0d %0d %0d toward -64", sequence_k[0], sequence_k[1], sequence_k[2],
-          sequence_k[3], sequence_k[4], sequence_k[5]));
-    check(valid && k_of(code) == -64 && dac_lo_f == 7'b1111111 && dac_lo_r == 0,
-          "code -64 with lo at -64 as 63 plus the extra unit");
-    set_e(-62.5);
-    next_decision();
-    check(k_of(code) == -63, $sformatf("first move after the clamp goes to %0d", k_of(code)));
-    settle(-63, 6, taken);
-    check(taken > 0, "no lock on -63 after the clamp");
+    clamp(-41, -70.0, -62.5, -63, -63);
 
     // Every window, climbing one LSB at a time from the bottom rail
     begin_case("every_code");
@@ -691,11 +647,7 @@ module logic_tb;
     // pd during a search
     begin_case("pd_search");
     lock_on(0);
-    set_e(40.5);
-    next_decision();
-    next_decision();
-    held = t_lo;
-    drive_point();
+    search_toward(40.5, held);
     pd = 1'b1;
     edges(3);
     check(afe_pd && !afe_idle && !valid && !locked && bit_hi && !bit_lo && k_of(code) == held && t_lo == held,
@@ -705,21 +657,15 @@ module logic_tb;
     drive_point();
     pd = 1'b0;
     blanking(BLANK_NORMAL, held, held + 1, "release of pd mid-search");
-    settle(40, 16, taken);
-    check(taken > 0, "no lock on 40 after pd");
+    relock(40, "after pd");
 
     // lp entered mid-search
     begin_case("lp_entry");
     lock_on(0);
-    set_e(40.5);
-    next_decision();
-    next_decision();
-    held = t_lo;
-    drive_point();
+    search_toward(40.5, held);
     lp = 1'b1;
     blanking(BLANK_LP, held, held + 1, "lp entry mid-search");
-    settle(40, 16, taken);
-    check(taken > 0, "no lock on 40 in lp");
+    relock(40, "in lp");
 
     begin_case("full_span_lp");
     full_span(-64, 63);
@@ -735,69 +681,29 @@ module logic_tb;
 
     begin_case("pd_search_lp");
     lock_on(0);
-    set_e(-30.5);
-    next_decision();
-    next_decision();
-    held = t_lo;
-    drive_point();
+    search_toward(-30.5, held);
     pd = 1'b1;
     edges(5);
     check(afe_pd && !valid && !locked && bit_hi && !bit_lo && t_lo == held, "in pd, lp: outputs not held");
     drive_point();
     pd = 1'b0;
     blanking(BLANK_LP, held, held - 1, "release of pd mid-search, lp");
-    settle(-31, 16, taken);
-    check(taken > 0, "no lock on -31 after pd in lp");
+    relock(-31, "after pd in lp");
 
     // test entered and left mid-search in lp
     begin_case("test_lp");
-    set_e(-10.5);
-    next_decision();
-    next_decision();
-    held = t_lo;
-    drive_point();
-    test = 1'b1;
-    test_code = 7'd25;
-    edges(1);
-    check(t_lo == 25 && t_hi == 26, "test entry: DACs do not take test_code");
-    edges(BLANK_LP + 8);
-    check(t_lo == 25 && !bit_hi && !bit_lo, $sformatf("test, lp: window %0d, bits %0b%0b", t_lo, bit_hi, bit_lo));
-    drive_point();
-    test = 1'b0;
-    blanking(BLANK_LP, held, held + 1, "test exit mid-search, lp");
-    settle(-11, 16, taken);
-    check(taken > 0, "no lock on -11 after test in lp");
+    test_mid_search(-10.5, 25, BLANK_LP + 8, 1'b0, 1'b0, 1, -11);
 
     // lp left mid-search
     begin_case("lp_exit");
-    set_e(20.5);
-    next_decision();
-    next_decision();
-    held = t_lo;
-    drive_point();
+    search_toward(20.5, held);
     lp = 1'b0;
     blanking(BLANK_NORMAL, held, held + 1, "lp exit mid-search");
-    settle(20, 16, taken);
-    check(taken > 0, "no lock on 20 after lp");
+    relock(20, "after lp");
 
     // test entered and left mid-search in normal mode
     begin_case("test_normal");
-    set_e(-20.5);
-    next_decision();
-    next_decision();
-    held = t_lo;
-    drive_point();
-    test = 1'b1;
-    test_code = -7'sd25;
-    edges(1);
-    check(t_lo == -25 && t_hi == -24, "test entry: DACs do not take test_code");
-    edges(BLANK_NORMAL + 4);
-    check(bit_hi && bit_lo && t_lo == -25, $sformatf("test: window %0d, bits %0b%0b", t_lo, bit_hi, bit_lo));
-    drive_point();
-    test = 1'b0;
-    blanking(BLANK_NORMAL, held, held - 1, "test exit mid-search");
-    settle(-21, 16, taken);
-    check(taken > 0, "no lock on -21 after test");
+    test_mid_search(-20.5, -25, BLANK_NORMAL + 4, 1'b1, 1'b1, -1, -21);
 
     // Duty bursts at rest: 6 cycles awake, 32 idle, one decision each
     begin_case("duty_rest");
@@ -834,9 +740,7 @@ module logic_tb;
                     burst_locked[0]));
 
     begin_case("duty_pd");
-    while (!afe_idle) edges(1);
-    edges(5);
-    drive_point();
+    into_idle(5);
     pd = 1'b1;
     edges(1);
     check(!afe_idle && afe_pd && !valid && !locked, "pd in idle: analog side not held in pd");
@@ -847,9 +751,7 @@ module logic_tb;
     blanking(BLANK_NORMAL, -16, -15, "pd released in duty");
 
     begin_case("duty_lp");
-    while (!afe_idle) edges(1);
-    edges(3);
-    drive_point();
+    into_idle(3);
     lp = 1'b1;
     edges(1);
     check(!afe_idle && !afe_pd, "lp entry in idle: no wake");
@@ -864,9 +766,7 @@ module logic_tb;
           $sformatf("lp step in idle: burst ends on %0d after %0d decisions", burst_code[0], burst_decisions[0]));
 
     begin_case("duty_exit");
-    while (!afe_idle) edges(1);
-    edges(20);
-    drive_point();
+    into_idle(20);
     duty = 1'b0;
     set_e(30.5);
     edges(1);

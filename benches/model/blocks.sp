@@ -6,7 +6,7 @@ rovtrack model parameters: one extracted comparator core with its window DACs an
 vvdda vdda 0 {vdd}
 vvdvdd dvdd 0 {dvdd}
 iibias vdda ibias 1u
-xbias vdda 0 ibias lp_a lpb_a idle_a idleb_a vbp vbu vbc bias
+xbias vdda 0 ibias lp_a lpb_a idle_a idleb_a vbp vbu vbc vbt bias
 
 * CONVERTER SOURCES, 1 KOHM EACH
 vsfb sfb0 0 dc 0.75
@@ -61,7 +61,7 @@ xlr6 vdda dvdd 0 r6_d r6_a r6b_a lshift
 * DACS AND CORE
 xdr vdda inn vbu vbc r0_a r1_a r2_a r3_a r4_a r5_a r6_a r0b_a r1b_a r2b_a r3b_a r4b_a r5b_a r6b_a idac
 xdf vdda inp vbu vbc toff toff toff toff toff toff toff ton ton ton ton ton ton ton idac
-xcore vdda dvdd 0 vfb vref inp inn out pd_a pdb_a vbp vbu vbc toff toff toff toff ton ton ton ton
+xcore vdda dvdd 0 vfb vref inp inn out pd_a pdb_a vbp vbu vbt toff toff toff toff ton ton ton ton
 + ton toff cmp_core
 xload q out dvdd 0 sg13g2_buf_1
 
@@ -69,6 +69,7 @@ xload q out dvdd 0 sg13g2_buf_1
 * as afe carries them between its blocks
 cw_vbu vbu 0 200f
 cw_vbc vbc 0 200f
+cw_vbt vbt 0 100f
 cw_vbp vbp 0 100f
 cw_vfb vfb 0 100f
 cw_vref vref 0 100f

@@ -3,29 +3,9 @@
 
 module converge_tb;
 
-  logic clk = 1'b0;
-  logic rst_n = 1'b0;
-  real vfb, vref = 0.75;
-  logic [6:0] code;
-  logic locked, valid, bit_hi, bit_lo;
-  logic afe_pd, afe_lp, afe_short, afe_idle;
-  logic [6:0] dac_hi_r, dac_hi_f, dac_lo_r, dac_lo_f;
-  logic out_hi, out_lo;
+  `include "tracking_loop.svh"
 
   always #250 clk = ~clk;
-
-  rovtrack_ctrl ctrl (
-      .clk(clk), .rst_n(rst_n), .pd(1'b0), .lp(1'b0), .duty(1'b0), .test(1'b0),
-      .test_short(1'b0), .test_code(7'd0), .cmp_hi(out_hi), .cmp_lo(out_lo),
-      .code(code), .locked(locked), .valid(valid), .bit_hi(bit_hi), .bit_lo(bit_lo),
-      .afe_pd(afe_pd), .afe_lp(afe_lp), .afe_short(afe_short), .afe_idle(afe_idle),
-      .dac_hi_r(dac_hi_r), .dac_hi_f(dac_hi_f), .dac_lo_r(dac_lo_r), .dac_lo_f(dac_lo_f));
-
-  rovtrack_afe afe (
-      .vdda(3.3), .dvdd(1.2), .vss(0.0), .vfb(vfb), .vref(vref), .ibias(1.0e-6),
-      .pd(afe_pd), .lp(afe_lp), .short(afe_short), .idle(afe_idle),
-      .dac_hi_r(dac_hi_r), .dac_hi_f(dac_hi_f), .dac_lo_r(dac_lo_r), .dac_lo_f(dac_lo_f),
-      .trim_hi(5'd0), .trim_lo(5'd0), .out_hi(out_hi), .out_lo(out_lo));
 
   localparam int LIMIT = 200;  // cycles before a step counts as never caught
   int starts[3] = '{-64, 0, 63};

@@ -3,91 +3,9 @@
 
 module tb_duty;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       pd = 1'b0;
-  logic       lp = 1'b0;
-  logic       duty = 1'b0;
-  logic       test = 1'b0;
-  logic       test_short = 1'b0;
-  logic [6:0] test_code = 7'd0;
-  logic       cmp_hi, cmp_lo;
-  logic [6:0] code;
-  logic       locked, valid, bit_hi, bit_lo;
-  logic       afe_pd, afe_lp, afe_short, afe_idle;
-  logic [6:0] dac_hi_r, dac_hi_f, dac_lo_r, dac_lo_f;
-
-  rovtrack_ctrl dut (.*);
-
-  always #250 clk = ~clk;
-
-  // MODE TIMING
-  localparam int BLANK_NORMAL = 4;
-  localparam int BLANK_LP = 12;
-  localparam int PERIOD_NORMAL = 2;
-  localparam int PERIOD_LP = 7;
-  localparam int IDLE_NORMAL = 32;
-  localparam int IDLE_LP = 128;
-  localparam int BURST_MAX = 16;
-
-  // IDEAL WINDOW
-  // e and the offsets are in LSB. After a release of afe_pd the bits read "below"
-  // (0, 0) for the restart time, the worst they can do, so a decision taken inside
-  // the blanking moves k down.
-  real e = 0.0;
-  real offset_hi = 0.0;
-  real offset_lo = 0.0;
-  logic restarting = 1'b0;
-  logic force_bits = 1'b0;
-  logic forced_hi, forced_lo;
-
-  localparam real RESTART_NORMAL = 1200.0;  // ns, inside the 1.5 us to the first sample
-  localparam real RESTART_LP = 5000.0;      // ns, inside the 5.5 us to the first sample
-
-  function automatic int threshold(input logic [6:0] r, input logic [6:0] f);
-    return (r[6] + r[5:0]) - (f[6] + f[5:0]);
-  endfunction
-
-  int t_hi, t_lo;
-  assign t_hi = threshold(dac_hi_r, dac_hi_f);
-  assign t_lo = threshold(dac_lo_r, dac_lo_f);
-
-  always @(negedge afe_pd) begin
-    restarting = 1'b1;
-    #(afe_lp ? RESTART_LP : RESTART_NORMAL) restarting = 1'b0;
-  end
-
-  always @* begin
-    if (force_bits) begin
-      cmp_hi = forced_hi;
-      cmp_lo = forced_lo;
-    end else if (afe_pd) begin
-      cmp_hi = 1'b1;
-      cmp_lo = 1'b0;
-    end else if (restarting) begin
-      cmp_hi = 1'b0;
-      cmp_lo = 1'b0;
-    end else begin
-      cmp_hi = e > t_hi + offset_hi;
-      cmp_lo = e > t_lo + offset_lo;
-    end
-  end
-
-  // CHECKS
-  int failures = 0;
-  int checks = 0;
-
-  task automatic check(input logic ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("MISS %s at %0t", what, $time);
-    end
-  endtask
-
-  function automatic int k_of(input logic [6:0] value);
-    return $signed(value);
-  endfunction
+  localparam bit RESTART = 1'b1;  // bits read below while the comparators restart
+  `include "ideal_harness.svh"
+  `include "mode_timing.svh"
 
   // LOCK MONITOR
   // At every decision that leaves locked high, e at the instant of its sample lies
@@ -118,6 +36,7 @@ module tb_duty;
   logic trace_locked[TRACE_MAX];
   int   trace_code[TRACE_MAX];
   int   trace_k[TRACE_MAX];
+  logic trace_off[TRACE_MAX];
   int   trace_length = 0;
 
   task automatic trace(input int cycles);
@@ -131,6 +50,7 @@ module tb_duty;
       trace_locked[trace_length] = locked;
       trace_code[trace_length]   = k_of(code);
       trace_k[trace_length]      = t_lo;
+      trace_off[trace_length]    = dacs_off;
       trace_length++;
     end
   endtask
@@ -182,7 +102,7 @@ module tb_duty;
         if (j < last)
           check(!trace_locked[j], $sformatf("%s: locked before the last decision", label));
         if (j > last) check(trace_locked[j] == trace_locked[last], $sformatf("%s: locked changes after the last decision", label));
-        if (trace_k[j] != trace_k[j - 1])
+        if (j > wake && trace_k[j] != trace_k[j - 1])
           check(j >= wake + blank && (j - wake - blank) % period == 0,
                 $sformatf("%s: k moves at cycle %0d of a burst", label, j - wake));
       end
@@ -196,10 +116,16 @@ module tb_duty;
           break;
         end
         check(trace_pd[j] && !trace_valid[j] && !trace_locked[j] && trace_code[j] == trace_code[sleep - 1]
-              && trace_k[j] == trace_k[sleep - 1],
-              $sformatf("%s: idle cycle %0d holds the code with valid low", label, j - sleep));
+              && trace_off[j],
+              $sformatf("%s: idle cycle %0d holds the code with valid low and every DAC cell off", label,
+                        j - sleep));
       end
-      if (next_wake > 0) idle_lengths.push_back(next_wake - sleep);
+      if (next_wake > 0) begin
+        idle_lengths.push_back(next_wake - sleep);
+        check(trace_k[next_wake] == trace_k[sleep - 1],
+              $sformatf("%s: wakes on window %0d after sleeping on %0d", label, trace_k[next_wake],
+                        trace_k[sleep - 1]));
+      end
 
       burst_decisions.push_back(count);
       burst_code.push_back(trace_code[last]);
@@ -213,22 +139,6 @@ module tb_duty;
   endtask
 
   // STEERING
-  task automatic next_decision;
-    do @(posedge clk); while (!dut.decide);
-    #1;
-  endtask
-
-  task automatic settle(input int window, input int limit, output int taken);
-    taken = -1;
-    for (int n = 1; n <= limit; n++) begin
-      next_decision();
-      if (locked && k_of(code) == window) begin
-        taken = n;
-        break;
-      end
-    end
-  endtask
-
   task automatic wait_idle(input logic level);
     do @(posedge clk); while (afe_idle != level);
     #1;
@@ -244,17 +154,12 @@ module tb_duty;
     #1;
   endtask
 
-  task automatic reset_dut;
-    rst_n = 1'b0;
-    repeat (2) @(posedge clk);
-    #10 rst_n = 1'b1;
-  endtask
-
   // CASES
   int taken, cycles, held;
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
+    case_name = "duty";
     reset_dut();
 
     // At rest in window 0: one decision a burst, 6 cycles awake, 32 idle
@@ -481,9 +386,7 @@ module tb_duty;
     trace(120);
     analyse(1'b0, "after reset");
 
-    $display("duty: %0d checks, %0d failures", checks, failures);
-    if (failures != 0) $fatal(1, "duty test failed");
-    $finish;
+    finish_test();
   end
 
   initial begin

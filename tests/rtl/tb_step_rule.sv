@@ -3,72 +3,10 @@
 
 module tb_step_rule;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       pd = 1'b0;
-  logic       lp = 1'b0;
-  logic       duty = 1'b0;
-  logic       test = 1'b0;
-  logic       test_short = 1'b0;
-  logic [6:0] test_code = 7'd0;
-  logic       cmp_hi, cmp_lo;
-  logic [6:0] code;
-  logic       locked, valid, bit_hi, bit_lo;
-  logic       afe_pd, afe_lp, afe_short, afe_idle;
-  logic [6:0] dac_hi_r, dac_hi_f, dac_lo_r, dac_lo_f;
+  localparam bit RESTART = 1'b0;  // bits follow e at once after a release of pd
+  `include "ideal_harness.svh"
 
-  rovtrack_ctrl dut (.*);
-
-  always #250 clk = ~clk;
-
-  // IDEAL WINDOW
-  // e and the offsets are in LSB; each comparator fires when e is above its threshold.
-  real e = 0.0;
-  real offset_hi = 0.0;
-  real offset_lo = 0.0;
-  logic force_bits = 1'b0;
-  logic forced_hi, forced_lo;
-
-  function automatic int threshold(input logic [6:0] r, input logic [6:0] f);
-    int rise, fall;
-    rise = r[6] + r[5:0];
-    fall = f[6] + f[5:0];
-    return rise - fall;
-  endfunction
-
-  int t_hi, t_lo;
-  assign t_hi = threshold(dac_hi_r, dac_hi_f);
-  assign t_lo = threshold(dac_lo_r, dac_lo_f);
-
-  always_comb begin
-    if (force_bits) begin
-      cmp_hi = forced_hi;
-      cmp_lo = forced_lo;
-    end else if (afe_pd) begin
-      cmp_hi = 1'b1;
-      cmp_lo = 1'b0;
-    end else begin
-      cmp_hi = e > t_hi + offset_hi;
-      cmp_lo = e > t_lo + offset_lo;
-    end
-  end
-
-  // CHECKS
-  int failures = 0;
-  int checks = 0;
-
-  task automatic check(input logic ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("MISS %s at %0t", what, $time);
-    end
-  endtask
-
-  function automatic int k_of(input logic [6:0] value);
-    return $signed(value);
-  endfunction
-
+  // DAC ENCODING
   // Every DAC word must follow the encoding, with only one DAC of a pair on.
   always @(posedge clk) begin
     #1;
@@ -145,38 +83,9 @@ module tb_step_rule;
             $sformatf("locked on code %0d with e at %.2f", k_of(code), e));
   end
 
-  // A decision is a rising edge with the control's decide term high.
-  task automatic next_decision;
-    do @(posedge clk); while (!dut.decide);
-    #1;
-  endtask
-
+  // STEERING
   task automatic decisions(input int count);
     repeat (count) next_decision();
-  endtask
-
-  // Returns the number of decisions until code reaches the window, or -1.
-  task automatic converge(input int window, input int limit, output int taken);
-    taken = -1;
-    for (int n = 1; n <= limit; n++) begin
-      next_decision();
-      if (k_of(code) == window) begin
-        taken = n;
-        break;
-      end
-    end
-  endtask
-
-  // Returns the number of decisions until locked is high on the window, or -1.
-  task automatic settle(input int window, input int limit, output int taken);
-    taken = -1;
-    for (int n = 1; n <= limit; n++) begin
-      next_decision();
-      if (locked && k_of(code) == window) begin
-        taken = n;
-        break;
-      end
-    end
   endtask
 
   int stale_worst = 0;  // decisions from a stale step to the first lock
@@ -232,12 +141,6 @@ module tb_step_rule;
     watch_lock = 1'b0;
   endtask
 
-  task automatic reset_dut;
-    rst_n = 1'b0;
-    repeat (2) @(posedge clk);
-    #10 rst_n = 1'b1;
-  endtask
-
   // CASES
   int taken, worst, lowest;
   int start;
@@ -245,6 +148,7 @@ module tb_step_rule;
 
   initial begin
     $timeformat(-9, 0, " ns", 0);
+    case_name = "step rule";
     reset_dut();
 
     // Full span from both clamps to every window
@@ -253,11 +157,11 @@ module tb_step_rule;
       for (int window = -64; window <= 63; window++) begin
         start = side == 0 ? -64 : 63;
         e = side == 0 ? -80.0 : 80.0;
-        converge(start, 40, taken);
+        reach(start, 40, taken);
         decisions(2);
         check(k_of(code) == start, $sformatf("clamp at %0d before window %0d", start, window));
         e = window + 0.5;
-        converge(window, 40, taken);
+        reach(window, 40, taken);
         check(taken > 0 && taken <= 13,
               $sformatf("from %0d to window %0d in %0d decisions", start, window, taken));
         if (taken > worst) worst = taken;
@@ -269,7 +173,7 @@ module tb_step_rule;
 
     // Saturation at +63 with e beyond the span, then back to the centre
     e = 90.0;
-    converge(63, 40, taken);
+    reach(63, 40, taken);
     check(taken > 0, "saturates at +63");
     check(dac_hi_r == 7'b1111111 && dac_hi_f == 0, "hi threshold +64 as 63 plus the extra unit");
     lowest = 63;
@@ -286,27 +190,27 @@ module tb_step_rule;
     end
     check(lowest == 62 && k_of(code) == 62 && locked, "no dip after +63 when e falls to +62");
     e = 90.0;
-    converge(63, 40, taken);
+    reach(63, 40, taken);
     decisions(4);
     e = 0.5;
-    converge(0, 40, taken);
+    reach(0, 40, taken);
     check(taken > 0 && taken <= 13, $sformatf("back from +63 to 0 in %0d decisions", taken));
     next_decision();
     check(locked && k_of(code) == 0, "locked at 0 after saturation");
 
     // Saturation at -64
     e = -90.0;
-    converge(-64, 40, taken);
+    reach(-64, 40, taken);
     check(dac_lo_f == 7'b1111111 && dac_lo_r == 0, "lo threshold -64 as 63 plus the extra unit");
     e = 0.5;
-    converge(0, 40, taken);
+    reach(0, 40, taken);
     check(taken > 0 && taken <= 13, $sformatf("back from -64 to 0 in %0d decisions", taken));
 
     // Gap between windows -1 and 0: hi trips early, lo late
     offset_hi = -0.2;
     offset_lo = 0.2;
     e = 30.5;
-    converge(30, 40, taken);
+    reach(30, 40, taken);
     decisions(2);
     e = 0.0;
     settle(-1, 40, taken);
@@ -352,7 +256,7 @@ module tb_step_rule;
 
     // Slow ramp: the step restarts at 1 and the code follows
     e = 10.5;
-    converge(10, 40, taken);
+    reach(10, 40, taken);
     decisions(2);
     for (int n = 0; n < 6; n++) begin
       e = e + 1.0;
@@ -379,7 +283,7 @@ module tb_step_rule;
     #1 check(!valid && k_of(code) == 16, "no decision for 3 cycles after pd");
     @(posedge clk);
     #1 check(valid && k_of(code) == 17, "valid and the first move of 1 at cycle 4");
-    converge(40, 20, taken);
+    reach(40, 20, taken);
 
     // Low power: a decision every 7 cycles, 12 cycles of blanking
     @(posedge clk);
@@ -393,7 +297,7 @@ module tb_step_rule;
     #1 check(k_of(code) == 39, "no lp decision before 7 cycles");
     @(posedge clk);
     #1 check(k_of(code) == 37, "lp decision at 7 cycles with step 2");
-    converge(10, 20, taken);
+    reach(10, 20, taken);
     check(taken > 0, "lp converges");
     decisions(1);
 
@@ -407,7 +311,7 @@ module tb_step_rule;
     #1 check(!valid && k_of(code) == 25, "lp exit blanks for 4 cycles");
     @(posedge clk);
     #1 check(valid && k_of(code) == 26, "lp exit restarts at step 1");
-    converge(40, 20, taken);
+    reach(40, 20, taken);
 
     // Test mode: DACs take test_code, short follows test_short, k is kept
     @(posedge clk);
@@ -435,12 +339,10 @@ module tb_step_rule;
     #100 rst_n = 1'b0;
     #1 check(k_of(code) == 0 && !valid && !locked && t_lo == 0, "asynchronous reset");
     #400 rst_n = 1'b1;
-    converge(-51, 40, taken);
+    reach(-51, 40, taken);
     check(taken > 0, "tracks after reset");
 
-    $display("step rule: %0d checks, %0d failures", checks, failures);
-    if (failures != 0) $fatal(1, "step rule test failed");
-    $finish;
+    finish_test();
   end
 
   initial begin
