@@ -25,12 +25,6 @@ set num_threads=1
 * KLU for the held offsets at the cold corner only; the search at 27 C takes Sparse below
 .include "$ROOT/benches/lib/solver.ctl"
 
-* SHUNTS
-* 1 TOhm from every node to ground keeps KLU clear of singular matrices at the cold corner, where the
-* PSP noise nodes of off devices carry almost no conductance. Without it the held offsets failed gmin
-* and source stepping for some device orders of the extracted core (doc/notes/duty-idle.md).
-option rshunt=1e12
-
 save vfb vref sdiff sref out_hi out_lo dvdd tcorner
 
 * RESULTS

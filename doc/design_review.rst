@@ -136,7 +136,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Duty mode with pd as its idle state saves nothing in normal mode (15.5 µW against 14.6 µW continuous lp).
      - serious
      - A deeper idle state (comparator and cascode lines, DAC and trim cells off) with the blanking covering the restart.
-     - afe gains an `idle` pin: the cascode line goes to vdda with every DAC and trim cell off, while the ibias diode, the unit line and the comparator line stay biased (the comparator line off in idle cost 33 µA at each wake). duty bench at tt: 21.0 µW in normal duty and 11.3 µW in lp duty against 15 and 10 µW (rows duty_power_normal and duty_power_lp, pending): a comparator that sleeps at 1 draws about 4 µA through its starved inverter against its pd hold. A pd hold on n2 met both rows (14.4 and 8.2 µW) but made the trim bench's held offsets at ss_cold fail to converge, and was taken out (doc/notes/duty-idle.md). Also open: at high codes the cells switch back on through their cascodes and the kick reaches the first sample (pending row duty_restart_kick).
+     - afe gains an `idle` pin. In idle the control clears every DAC line, so every DAC cell is off through its own switch, and the trim cells' own cascode line goes to vdda; the ibias diode, the unit line, the comparator line and the DAC cascode line stay biased (the comparator line off in idle cost 33 µA at each wake, and the cascode line's swing disturbed the unit line into the first sample). A foot switch under each comparator's starved inverter cuts the path that a comparator sleeping at 1 drew against its pd hold (about 4 µA). duty bench at tt: both duty power rows met and no burst error at any corner, figures in the README; the unit line within 0.05 mV of its level at the first sample after a wake at code 0 at every corner, and within 0.03 mV at code 59 in a scratch run at tt. No committed bench runs a burst at a high code yet (pending row duty_restart_kick). Four recorded attempts (doc/notes/duty-idle.md).
    * - DR22
      - An input step that lands after a decision's bits were sampled gives a stale move and then a reversal at step 1, which the old rule took as a gap: `locked` high on code 0 with e 12.5 LSB below.
      - serious

@@ -73,7 +73,7 @@ Power-down. pd switches off the comparator branches and keeps the gate lines bia
 
 Mode changes. A change of lp or test flushes the synchroniser, sets the step to 1 and waits the blanking of the new mode.
 
-Duty mode. The control runs bursts. A burst releases the idle state, waits the blanking of the mode and takes decisions until the window is caught or 16 decisions have passed. The analog side then goes idle for 32 cycles in normal mode or 128 in lp, and the next burst starts. The idle state is deeper than pd: the cascode line and every DAC and trim cell are off as well, and only the ibias diode, the unit line and the comparator line stay biased. The comparator line is kept because switching it off cost more at each wake (about 33 µA for 2 µs at tt) than it saves. The blanking covers the restart at code 0. At high codes the DAC cells switch back on through their cascodes, and their kick can still reach the first sample of a burst (listed in signoff/pending as duty_restart_kick). k is held through the idle time, `code` keeps the last reported code, and the step starts at 1 in every burst. A burst that never catches the window still ends after 16 decisions.
+Duty mode. The control runs bursts. A burst releases the idle state, waits the blanking of the mode and takes decisions until the window is caught or 16 decisions have passed. The analog side then goes idle for 32 cycles in normal mode or 128 in lp, and the next burst starts. The idle state is deeper than pd: the control clears every DAC line, so every DAC cell is off, and the trim cells' own cascode line goes to vdda, so every trim cell is off. The ibias diode, the unit line, the comparator line and the DAC cascode line stay biased. The comparator line is kept because switching it off cost more at each wake (about 33 µA for 2 µs at tt) than it saves, and the DAC cascode line because its swing at each wake disturbed the unit line into the first sample. At the wake the control sets the DAC lines of k again, so the cells come back through their own switches, where their kick dummies cancel their charge on the unit line. The blanking covers the restart: the unit line is within 0.05 mV of its level at the first sample at every corner at code 0, and within 0.03 mV after a wake at code 59 (duty bench, high_vbu_first_mv). k is held through the idle time, `code` keeps the last reported code, and the step starts at 1 in every burst. A burst that never catches the window still ends after 16 decisions.
 
 Test mode. Tracking stops, the DACs take test_code as k (lo at k, hi at k+1), test_short closes the switch between the vfb and vref pin nodes, and both bits stay readable on bit_hi and bit_lo. `code` follows test_code.
 

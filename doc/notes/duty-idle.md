@@ -112,13 +112,13 @@ The failures follow the device order of the extracted core, not the switch. Magi
 
 So KLU at the cold corner converges for some device orders of the core and not for others, whatever the draw. Attempt 3 changed the order as well, and its check of sample 6 with the device removed also restored the old order, so that check did not separate the device from the order.
 
-Sparse in place of KLU converged on the two samples tried, at 2.5 to 3 times the CPU time, about 18 CPU minutes more for 30 samples. The trim bench instead puts 1 TOhm from every node to ground (`option rshunt=1e12`), which gives the PSP noise nodes of off devices a conductance that KLU can pivot on. With it, `signoff sim signoff/rovtrack.toml trim --corner ss_cold --samples 8` converged on all 8 samples with no fallback for the three device orders tried: the switch drawn at the end of the NMOS chain (139 s of CPU for 8 samples, 4 at a time), the switch drawn first as in the design (188 s, 2 at a time), and in the first of these the samples that converged without the shunt gave the same codes and offsets within 5 nV. The tt and ff_hot runs of 4 samples converged with no fallback in 24 to 26 s a sample.
+Sparse in place of KLU converged on the two samples tried, at 2.5 to 3 times the CPU time, about 18 CPU minutes more for 30 samples. Instead, 1 TOhm goes from every node to ground (`option rshunt=1e12`), which gives the PSP noise nodes of off devices a conductance that KLU can pivot on. It first went into the trim bench alone. The clean-clone CI run at c4e9519 then failed twice on the final circuit: the response bench's operating point at ss_cold (singular matrices at a trim cell's source node, xtrim_s2, then the transient operating point failed) and the tracking run at tt (a time step too small at 86.0 µs, at the level-shifted pd line). With the shunt in the options of every rovtrack deck (signoff/rovtrack.toml) both converged: response at ss_cold 158.67 ns, track at tt 0.6141 LSB. With it, `signoff sim signoff/rovtrack.toml trim --corner ss_cold --samples 8` converged on all 8 samples with no fallback for the three device orders tried: the switch drawn at the end of the NMOS chain (139 s of CPU for 8 samples, 4 at a time), the switch drawn first as in the design (188 s, 2 at a time), and in the first of these the samples that converged without the shunt gave the same codes and offsets within 5 nV. The tt and ff_hot runs of 4 samples converged with no fallback in 24 to 26 s a sample.
 
 **Restart error at high codes.** With the DAC lines held through idle, the cells switched back on through their cascodes, which their kick dummies do not see, so the unit line took the whole kick of every cell that was on. In a scratch run at code +63 (thresholds 64 and 63, with the earlier comparator line pulled to vss) vbu fell 6.0 mV at the wake and the hi threshold read 11.5 mV high 1.5 µs later, about 2.2 LSB. The duty rows are at code 0 and do not see it.
 
 The control now clears the DAC lines in idle (Design). Two scratch copies of the duty deck at tt (schematic core without the foot switch, the clock straight from its source) took e to 60 windows above code 0, let the bursts search up and judged the burst after the next wake, on code 59. At the first sample, 1.5 µs after that wake, vbu stood 3.76 mV below its level before the idle time with the lines held, and 0.91 mV below it with the lines cleared, the same as at code 0 (0.92 mV). A third copy with the cascode line left biased in idle read 0 mV at code 0, so the rest came from the cascode line's swing. On the extracted core the same swing also reached vbu through the 13.2 fF between their routes in each core.
 
-With the trim cells on their own line, the DAC cascode line biased through idle and the core's unit-line route moved (Design), the same scratch deck (extracted core with the foot switch, `build/lead/duty_high.sp`, not kept) read vbu at the first sample 8 µV low at code 0 and 27 µV low at code 59, against 0.83 and 0.80 mV with only the line split. At code 59, 27 µV is about 0.12 mV on the thresholds, 0.02 LSB. Between the wake and the first sample vbu dips by up to 2.5 mV at code 59 while the cells come back on, and it has recovered at the first sample. The first decision of that burst, on code 59 with e 2.0 mV above the predicted lower edge, read bits 0 1 as expected (e 303.70 mV); in the three earlier scratch runs the same decision read 0 0, with e at 303.16 to 303.66 mV. The decisions near e do not measure the restart error on their own, because the bench predicts the edges at code 59 from the code-0 window only to within about 1.5 mV. No committed bench runs a burst at a high code yet (pending row duty_restart_kick).
+With the trim cells on their own line, the DAC cascode line biased through idle and the core's unit-line route moved (Design), the same scratch deck (extracted core with the foot switch, `build/lead/duty_high.sp`, not kept) read vbu at the first sample 8 µV low at code 0 and 27 µV low at code 59, against 0.83 and 0.80 mV with only the line split. At code 59, 27 µV is about 0.12 mV on the thresholds, 0.02 LSB. Between the wake and the first sample vbu dips by up to 2.5 mV at code 59 while the cells come back on, and it has recovered at the first sample. The first decision of that burst, on code 59 with e 2.0 mV above the predicted lower edge, read bits 0 1 as expected (e 303.70 mV); in the three earlier scratch runs the same decision read 0 0, with e at 303.16 to 303.66 mV. The decisions near e do not measure the restart error on their own, because the bench predicts the edges at code 59 from the code-0 window only to within about 1.5 mV. The duty bench now ends with such a wake: at t_high (141 µs) lp falls and e moves 60 windows up, and it prints the code at the next wake and the unit line at its first sample against its level before that idle time (duty.high_code and duty.high_vbu_first_mv, code 59 and 0.009 mV at tt, `signoff sim signoff/rovtrack.toml duty --corner tt --samples 0`, 300 s of CPU beside two other runs). Its decisions at high codes are not judged, and its measuring lines have no short test yet (pending row duty_restart_kick).
 
 **Idle without pd.** With idle raised and pd low (a scratch deck that missed the pd source) the first version drew 1 mA, because the comparator sources were fully on with vbp at vss. The comparator line is now biased in idle, but idle still relies on the control to assert pd with it.
 
