@@ -6,11 +6,9 @@ rovtrack duty-cycled operation, afe with the control in co-simulation, normal an
 .include "$ROOT/benches/lib/loop.spice"
 
 * CLOCK
-* The 2 MHz clock drives the control's input bridge straight from its source. Through a kit buffer
-* with 100 ps edges each edge cost about 40 time steps of the whole afe. The 2 ns ramps keep the
-* step after each edge near 0.2 ns. The tracking run keeps the buffer, because with this clock it
-* stopped at tt with a time step too small after its 489 mV step.
-vclock clk 0 pulse(0 {dvdd} 0 2n 2n 248n 500n)
+* 2 MHz through a kit buffer
+vclock a_clk 0 pulse(0 {dvdd} 0 100p 100p 249.9n 500n)
+xbclk clk a_clk dvdd 0 sg13g2_buf_1
 .model rovtrack_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rovtrack_ctrl.vvp"]
 
 * ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which more than doubles the
