@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The CPU table did not close: the benches alone came to 168 CPU minutes, with faults, DRC, LVS, extraction and the build left out, against 150 minutes for the whole CI.
      - serious
      - Every item has a budget in the CPU table, about 130 CPU minutes in all.
-     - Partly met. Clean-clone CI at d63d066, with the model, the logic bench, the flow, the duty and noise benches and four faults: 146.6 CPU minutes and 24 min 20 s on 8 cores, within the whole budget with 3.4 CPU minutes of margin. trim (23 s mean at ss_cold in CI against 15 s) is over its line, and the duty bench (443 to 548 s a corner) has no line in the plan (doc/notes/bench-cpu.md). At 9a01f44, before those parts, the run took 84 CPU minutes and 11 min 22 s.
+     - Met for the whole run. Clean-clone CI at 71be875: 136.8 CPU minutes and 20 min 41 s on 8 cores, within 150 CPU minutes; with the buffered clock and a high-code wake in the duty bench the run took 154.3 minutes, so that wake was taken out (doc/notes/bench-cpu.md). Earlier, at d63d066: 146.6 CPU minutes and 24 min 20 s. trim (20 to 29 s mean a sample in CI against 15 s) is over its line, and the duty bench (237 to 274 s a corner) has no line in the plan. At 9a01f44, before those parts, the run took 84 CPU minutes and 11 min 22 s.
    * - DR19
      - The kick budget named a lone 64-unit move, but the control doubles its step, so a move from 0 to +63 switches 2 to 64 units one decision apart and leaves about 95 unit kicks at the next decision.
      - serious

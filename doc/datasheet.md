@@ -73,7 +73,7 @@ Power-down. pd switches off the comparator branches and keeps the gate lines bia
 
 Mode changes. A change of lp or test flushes the synchroniser, sets the step to 1 and waits the blanking of the new mode.
 
-Duty mode. The control runs bursts. A burst releases the idle state, waits the blanking of the mode and takes decisions until the window is caught or 16 decisions have passed. The analog side then goes idle for 32 cycles in normal mode or 128 in lp, and the next burst starts. The idle state is deeper than pd: the control clears every DAC line, so every DAC cell is off, and the trim cells' own cascode line goes to vdda, so every trim cell is off. The ibias diode, the unit line, the comparator line and the DAC cascode line stay biased. The comparator line is kept because switching it off cost more at each wake (about 33 µA for 2 µs at tt) than it saves, and the DAC cascode line because its swing at each wake disturbed the unit line into the first sample. At the wake the control sets the DAC lines of k again, so the cells come back through their own switches, where their kick dummies cancel their charge on the unit line. The blanking covers the restart: the unit line is within 0.05 mV of its level at the first sample at every corner at code 0, and within 0.03 mV after a wake at code 59 (duty bench, high_vbu_first_mv). k is held through the idle time, `code` keeps the last reported code, and the step starts at 1 in every burst. A burst that never catches the window still ends after 16 decisions.
+Duty mode. The control runs bursts. A burst releases the idle state, waits the blanking of the mode and takes decisions until the window is caught or 16 decisions have passed. The analog side then goes idle for 32 cycles in normal mode or 128 in lp, and the next burst starts. The idle state is deeper than pd: the control clears every DAC line, so every DAC cell is off, and the trim cells' own cascode line goes to vdda, so every trim cell is off. The ibias diode, the unit line, the comparator line and the DAC cascode line stay biased. The comparator line is kept because switching it off cost more at each wake (about 33 µA for 2 µs at tt) than it saves, and the DAC cascode line because its swing at each wake disturbed the unit line into the first sample. At the wake the control sets the DAC lines of k again, so the cells come back through their own switches, where their kick dummies cancel their charge on the unit line. The blanking covers the restart: the unit line is within 0.05 mV of its level at the first sample at every corner at code 0, and within 0.05 mV after a wake at code 59 (a version of the duty deck with a wake at a high code, run with `signoff sim` at ac1bf26 and taken out of the bench for its CPU time). k is held through the idle time, `code` keeps the last reported code, and the step starts at 1 in every burst. A burst that never catches the window still ends after 16 decisions.
 
 Test mode. Tracking stops, the DACs take test_code as k (lo at k, hi at k+1), test_short closes the switch between the vfb and vref pin nodes, and both bits stay readable on bit_hi and bit_lo. `code` follows test_code.
 
@@ -127,57 +127,58 @@ The LSB is the unit current times the rppd string, so with the fixed bench curre
 |---|---|---|---|
 | tt | tt, 3.3 V, 27 °C, typical | 5.107 | ±326.8 |
 | ss_cold | ss, 3.0 V, -40 °C, wcs | 5.544 | ±354.8 |
-| ff_hot | ff, 3.6 V, 105 °C, bcs | 4.687 | ±300.0 |
+| ff_hot | ff, 3.6 V, 105 °C, bcs | 4.688 | ±300.0 |
 
-The LSB is dnl.lsb_mv, the mean step of both comparators' edges from -64 to +64, extracted core, clean-clone CI run at d63d066. The span is 64 times it.
+The LSB is dnl.lsb_mv, the mean step of both comparators' edges from -64 to +64, extracted core, clean-clone CI run at 71be875. The span is 64 times it.
 
 ## Electrical characteristics
 
-Unless a row says otherwise, figures are from ngspice with the kit's models in the clean-clone CI run at commit d63d066 (`signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`). In the view column, "extracted core" means that the comparator core (one comparator, its strings and its trim) is the C-only extraction of the drawn layout and every other block is a schematic with estimated wire loads. Min and max are taken over the three corners and, where the row has them, 30 fixed-seed mismatch samples a corner. Typical is tt. A blank cell was not measured.
+Unless a row says otherwise, figures are from ngspice with the kit's models in the clean-clone CI run at commit 71be875 (`signoff run signoff/rovtrack.toml` and `signoff run signoff/cmp_core.toml`). In the view column, "extracted core" means that the comparator core (one comparator, its strings and its trim) is the C-only extraction of the drawn layout and every other block is a schematic with estimated wire loads. Min and max are taken over the three corners and, where the row has them, 30 fixed-seed mismatch samples a corner. Typical is tt. A blank cell was not measured.
 
 | parameter | figure | conditions | min | typ | max | unit | limit | view | run |
 |---|---|---|---|---|---|---|---|---|---|
-| tracking error | track.err_lsb | worst \|k + 1/2 - e/LSB\| at the checkpoints, with the control | 0.23 | 0.62 | 0.62 | LSB | 1 | extracted core | track |
-| response, normal | response.t_ns | 3 mV past a window edge, codes 0, ±40 | 159.1 | 161.7 | 162.3 | ns | 300 | extracted core | response |
-| response, low power | response_lp.t_ns | as above, lp | 572 | 596 | 602 | ns | 2500 | extracted core | response_lp |
-| response, drawn core alone | core.t_ns | 3 mV past its edge, bias as schematic | 152.0 | 156.3 | 158.6 | ns | 300 | extracted core | core (cmp_core) |
+| tracking error | track.err_lsb | worst \|k + 1/2 - e/LSB\| at the checkpoints, with the control | 0.23 | 0.61 | 0.61 | LSB | 1 | extracted core | track |
+| response, normal | response.t_ns | 3 mV past a window edge, codes 0, ±40 | 158.7 | 161.4 | 161.8 | ns | 300 | extracted core | response |
+| response, low power | response_lp.t_ns | as above, lp | 570 | 593 | 600 | ns | 2500 | extracted core | response_lp |
+| response, drawn core alone | core.t_ns | 3 mV past its edge, bias as schematic | 151.5 | 155.8 | 158.2 | ns | 300 | extracted core | core (cmp_core) |
 | wake | wake.t_ns | pd released to valid bits, normal mode | 1989.8 | 1990.0 | 1990.0 | ns | 3000 | extracted core | wake |
 | analog power, normal | power.normal_uw | vdda, code 0, e at the window centre, tt only | | 42.7 | | µW | 70 | extracted core | power |
 | analog power, low power | power.lp_uw | as above, lp | | 14.6 | | µW | 20 | extracted core | power |
-| analog power, normal duty | duty.normal_uw | one duty period, code 0, e steady, tt only | | 21.04 (missed) | | µW | 15 | extracted core | duty |
-| analog power, low-power duty | duty.lp_uw | as above, lp | | 11.33 (missed) | | µW | 10 | extracted core | duty |
-| offset after trim | trim.offset_mv | worst of hi and lo and of 30 samples a corner, trimmed at 3.3 V and 27 °C, held at the corner (worst of each corner: 1.66, 1.32, 1.33) | 0.23 | | 1.66 | mV | 2 | extracted core | trim |
-| offset before trim | trim.untrimmed_mv | worst of hi and lo, 30 samples at tt | 0.37 | | 5.15 | mV | | extracted core | trim |
+| analog power, normal duty | duty.normal_uw | one duty period, code 0, trim 0, e steady, tt only | | 14.72 | | µW | 15 | extracted core | duty |
+| analog power, low-power duty | duty.lp_uw | as above, lp | | 8.60 | | µW | 10 | extracted core | duty |
+| unit line at the first sample after a wake | high_vbu_first_mv | code 59, against its level before the idle time | -0.043 | 0.009 | 0.043 | mV | | extracted core | duty deck with a high-code wake, `signoff sim` at ac1bf26 |
+| offset after trim | trim.offset_mv | worst of hi and lo and of 30 samples a corner, trimmed at 3.3 V and 27 °C, held at the corner (worst of each corner: 1.47, 1.27, 1.74) | 0.20 | | 1.74 | mV | 2 | extracted core | trim |
+| offset before trim | trim.untrimmed_mv | worst of hi and lo, 30 samples at tt | 0.32 | | 5.18 | mV | | extracted core | trim |
 | window DAC DNL | dnl.dnl_lsb | worst \|DNL\|, both comparators, threshold -64 to +64, 30 samples at tt | 0.09 | | 0.31 | LSB | 0.9 | extracted core | dnl |
-| LSB | dnl.lsb_mv | mean step, nominal part | 4.687 | 5.107 | 5.544 | mV | | extracted core | dnl |
+| LSB | dnl.lsb_mv | mean step, nominal part | 4.688 | 5.107 | 5.544 | mV | | extracted core | dnl |
 | lock after a full-span move | track.kick_err_lsb | code at the first rise of `locked` after 0 to +300 mV, against e | 0.09 | 0.09 | 0.37 | LSB | 1 | extracted core | track |
 | code at first lock | track.kick_code_diff | against the code settled at the end of the step | 0 | 0 | 0 | codes | 0 | extracted core | track |
-| e outside the window while locked | track.lock_excess_lsb | at every decision that raises or keeps `locked` | 0 | 0.12 | 0.12 | LSB | 0.25 | extracted core | track |
-| input-referred noise | noise.input_noise_uv | one comparator at its trip point, from 1 kHz through the first stage's response, estimate from .noise | 24.0 | 26.4 | 31.4 | µV rms | | extracted core | noise |
-| model response agreement | model.resp_err_pct | model against transistors at the same corner, code 0, both edges, normal and lp | 7.77 | 7.82 | 10.89 | % | 15 | model against extracted core | model |
+| e outside the window while locked | track.lock_excess_lsb | at every decision that raises or keeps `locked` | 0 | 0.11 | 0.11 | LSB | 0.25 | extracted core | track |
+| input-referred noise | noise.input_noise_uv | one comparator at its trip point, from 1 kHz through the first stage's response, estimate from .noise | 24.8 | 28.3 | 32.7 | µV rms | | extracted core | noise |
+| model response agreement | model.resp_err_pct | model against transistors at the same corner, code 0, both edges, normal and lp | 7.36 | 7.36 | 14.45 | % | 15 | model against extracted core | model |
 | full-span convergence | model.conv_cycles | worst over starts at -64, 0, +63 and 14 targets, normal mode | 29 | 29 | 29 | cycles | 40 (goal) | model with the control RTL | model |
-| control area | flow.area_um2 | stock OpenROAD flow on sg13g2_stdcell, fill cells not counted | | 9663.5 | | µm² | | routed layout | flow |
-| control cells | flow.cells | as above | | 666 | | | | routed layout | flow |
-| setup and hold slack, slow | flow.slack_slow_ns | slow Liberty (1.08 V, 125 °C), 5% derate, hold sets it | | 0.286 | | ns | ≥ 0 | routed layout, OpenRCX | flow |
-| setup and hold slack, fast | flow.slack_fast_ns | fast Liberty (1.32 V, -40 °C), 5% derate, hold sets it | | 0.122 | | ns | ≥ 0 | routed layout, OpenRCX | flow |
+| control area | flow.area_um2 | stock OpenROAD flow on sg13g2_stdcell, fill cells not counted | | 9915.7 | | µm² | | routed layout | flow |
+| control cells | flow.cells | as above | | 680 | | | | routed layout | flow |
+| setup and hold slack, slow | flow.slack_slow_ns | slow Liberty (1.08 V, 125 °C), 5% derate, hold sets it | | 0.293 | | ns | ≥ 0 | routed layout, OpenRCX | flow |
+| setup and hold slack, fast | flow.slack_fast_ns | fast Liberty (1.32 V, -40 °C), 5% derate, hold sets it | | 0.124 | | ns | ≥ 0 | routed layout, OpenRCX | flow |
 
 ## Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise is an estimate from a small-signal .noise analysis. The noise bench (benches/noise.sp) biases one extracted comparator core, with the bias block as schematic, at its trip point found by a DC search in the same run. The 1 kΩ source resistors are made noiseless, so the figure is the IP's own, and the rppd string segments make noise.
 
-The noise at the first stage's output, divided by the stage's DC gain from the vfb source, is taken as the input-referred noise. This weights the noise of the strings, the pair, the mirror and the bias by the first stage's own response, which sets what reaches the bit. At the trip that response has a pole at 64 to 77 kHz and falls more slowly than one pole above a few hundred kHz, so a brick wall at π/2 times the pole would read about 20% low. The later stages add their noise divided by the first stage's gain (140 to 190). The integration starts at 1 kHz, because slower flicker noise moves the threshold over milliseconds and counts with the offset's drift.
+The noise at the first stage's output, divided by the stage's DC gain from the vfb source, is taken as the input-referred noise. This weights the noise of the strings, the pair, the mirror and the bias by the first stage's own response, which sets what reaches the bit. At the trip that response has a pole at 81 to 86 kHz and falls more slowly than one pole above a few hundred kHz, so a brick wall at π/2 times the pole would read about 20% low. The later stages add their noise divided by the first stage's gain (140 to 190). The integration starts at 1 kHz, because slower flicker noise moves the threshold over milliseconds and counts with the offset's drift.
 
 | corner | first-stage gain | first-stage -3 dB (kHz) | input density at 10 kHz (nV/√Hz) | rms from 1 kHz (µV) |
 |---|---|---|---|---|
-| tt | 164 | 63.7 | 81.0 | 26.4 |
-| ss_cold | 189 | 76.3 | 72.1 | 24.0 |
-| ff_hot | 143 | 77.2 | 90.0 | 31.4 |
+| tt | 164 | 81.3 | 81.0 | 28.3 |
+| ss_cold | 189 | 80.9 | 72.1 | 24.8 |
+| ff_hot | 143 | 85.6 | 90.0 | 32.7 |
 
-These come from the noise bench in the clean-clone CI run at d63d066, extracted core. Two 100 kΩ strings alone give 58 nV/√Hz, so the strings are most of the noise, and at under 0.01 LSB rms the noise is far below the trimmed offset. In earlier runs of the same deck at the three corners (`signoff sim`), no device's noise total came out negative, so the kit's negative thermal noise of fully-on switches did not bias the figure. The CI runs write the same totals (noise_totals.txt) but nothing checks them.
+These come from the noise bench in the clean-clone CI run at 71be875, extracted core. Two 100 kΩ strings alone give 58 nV/√Hz, so the strings are most of the noise, and at under 0.01 LSB rms the noise is far below the trimmed offset. In earlier runs of the same deck at the three corners (`signoff sim`), no device's noise total came out negative, so the kit's negative thermal noise of fully-on switches did not bias the figure. The CI runs write the same totals (noise_totals.txt) but nothing checks them.
 
 ## Plots
 
-The plots are drawn by `python3 doc/plots.py build/signoff` from the tables that a finished `signoff run signoff/rovtrack.toml` leaves in build/signoff, and from the record of `make model-record` in build/model_record. The plots in doc/ were drawn from the clean-clone CI run at d63d066, with the record made on the model's parameters fitted at tt in that run (`make model-record AFE_PARAMS=.../spec/model/tt/afe_params.txt`).
+The plots are drawn by `python3 doc/plots.py build/signoff` from the tables that a finished `signoff run signoff/rovtrack.toml` leaves in build/signoff, and from the record of `make model-record` in build/model_record. The plots in doc/ were drawn from the clean-clone CI run at 71be875, with the record made on the model's parameters fitted at tt in that run (`make model-record AFE_PARAMS=.../spec/model/tt/afe_params.txt`).
 
 ![response against overdrive](response.png)
 
@@ -205,4 +206,4 @@ vdda power at tt by mode, from the power bench (normal, lp) and the duty bench (
 
 ![cmp_core layout](cmp_core.png)
 
-The drawn comparator core, 184.5 µm by 122.7 µm, drawn by layout/cmp_core.py and pictured by layout/plot.py (`make layout-png`). The input pair is in common centroid, the mirror interdigitated, dummies close each row, the F and R string segments are interleaved between dummy segments, and the trim cells sit beside their taps.
+The drawn comparator core, 184.5 µm by 123.3 µm, drawn by layout/cmp_core.py and pictured by layout/plot.py (`make layout-png`). The input pair is in common centroid, the mirror interdigitated, dummies close each row, the F and R string segments are interleaved between dummy segments, and the trim cells sit beside their taps.

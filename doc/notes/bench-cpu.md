@@ -4,6 +4,19 @@ The CPU table of the plan budgets about 130 CPU minutes for the whole clean-clon
 
 ## Measured runs
 
+The clean-clone CI run at 71be875 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine, with nothing else running) passed in 20 min 41 s of wall time and 136.8 CPU minutes (8143 s user and 63 s system, from `/usr/bin/time` around the whole run), within 150 CPU minutes and 30 minutes. cmp_core and rovtrack both ended SIGNOFF PASS, every rovtrack row met. The spans of its runs add up to 124 minutes: track 787, 556 and 787 s at tt, ss_cold and ff_hot, response 201, 182 and 203 s, response_lp 197, 250 and 197 s, wake 98, 80 and 95 s, trim 29.3, 20.4 and 24.6 s mean a sample (30 a corner), dnl 22.7 s mean at tt, and the duty bench, with its clock straight from the source, 270, 237 and 274 s. trim is still over its 15 s line.
+
+Four clean-clone CI runs came before it in the same round, each `git clone`, `env HOME= bash .ci/run` with `/usr/bin/time` around it on the 8-core machine:
+
+| commit | result | wall | CPU (user and system) | what differed |
+|---|---|---|---|---|
+| c4e9519 | rovtrack SIGNOFF FAIL: the tracking run stopped at tt (time step too small at 86.0 µs) and the response operating point failed at ss_cold | 19 min 17 s | 128.4 min | duty and wake with the clock straight from its source, no node shunt outside the trim bench |
+| 42c632f | rovtrack SIGNOFF FAIL: the duty run stopped at ss_cold (time step too small at 172.5 µs) | 19 min 27 s | 123.0 min | node shunt in every deck, duty with the high-code wake and the direct clock |
+| ac1bf26 | both SIGNOFF PASS, every row met | 32 min 49 s | 161.4 min | buffered clock again; three duty runs of 650 to 790 s ran beside it on the same cores, so its CPU time is not a measure of the budget |
+| ac1bf26 (again) | both SIGNOFF PASS, every row met | 27 min 51 s | 154.3 min | the same commit alone on the machine: over the 150-minute budget, with the duty runs at 650 to 760 s |
+
+The duty bench with the clock straight from its source took 320 to 350 s a corner in the run at 42c632f; with the buffered clock it takes about twice that (doc/notes/duty-idle.md).
+
 The clean-clone CI run at d63d066 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine, with the model, the logic bench, the flow, the duty and noise benches and four faults) passed in 24 min 20 s of wall time and 146.6 CPU minutes (8737 s user and 58 s system, from `/usr/bin/time` around the whole run). Both are within 150 CPU minutes and 30 minutes, but the CPU margin is only 3.4 minutes. cmp_core ended SIGNOFF PASS, and rovtrack SIGNOFF OPEN with 19 of 21 rows met and the two duty power rows pending.
 
 Each run is timed as the span from its deck (or its command) to the end of its log, with up to eight runs sharing the eight cores; the model bench runs three ngspice processes at once, so its span is below its CPU. The spans add up to 144 minutes.

@@ -31,31 +31,33 @@ A scratch run with idle and pd held from the start (tt, code 0, the comparator l
 
 ## Restart after the wake
 
-The duty bench prints these for the wake before its judged normal burst and before its last lp burst, against the levels just before the idle time. The first bit sample is 1.5 µs after the wake in normal mode and 5.5 µs in lp. Runs `signoff sim signoff/rovtrack.toml duty --corner C --samples 0`, extracted core with the foot switch, the other blocks schematic, code 0, trim 0.
+The duty bench prints these for the wake before its judged normal burst and before its last lp burst, against the levels just before the idle time. The first bit sample is 1.5 µs after the wake in normal mode and 5.5 µs in lp. Runs `signoff sim signoff/rovtrack.toml duty --corner C --samples 0` at ac1bf26, with the buffered clock, extracted core with the foot switch, the other blocks schematic, code 0 (the last row code 59), trim 0.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | comparator outputs settled after the wake, normal | 157 ns | 137 ns | 185 ns |
-| comparator outputs settled after the wake, lp | 386 ns | 315 ns | 446 ns |
-| vbp back within 5 mV, normal | 87 ns | 77 ns | 119 ns |
-| vbp back within 5 mV, lp | 602 ns | 343 ns | 1081 ns |
-| vbt at the first sample against its bias, normal | -265 mV | -133 mV | -420 mV |
+| comparator outputs settled after the wake, lp | 385 ns | 314 ns | 446 ns |
+| vbp back within 5 mV, normal | 89 ns | 76 ns | 118 ns |
+| vbp back within 5 mV, lp | 591 ns | 350 ns | 1079 ns |
+| vbt at the first sample against its bias, normal | -266 mV | -133 mV | -419 mV |
 | vbt at the first sample against its bias, lp | -49 mV | -22 mV | -86 mV |
-| vbu at the first sample against its level, normal | -0.008 mV | -0.006 mV | -0.010 mV |
-| vbu at the first sample against its level, lp | -0.034 mV | -0.025 mV | -0.048 mV |
+| vbu at the first sample against its level, normal | -0.007 mV | -0.006 mV | -0.009 mV |
+| vbu at the first sample against its level, lp | -0.033 mV | -0.024 mV | -0.048 mV |
+| vbu at the first sample after the wake at code 59, normal | 0.009 mV | 0.043 mV | -0.043 mV |
 
 At code 0 and at code 59 (Failures) this is well inside the blanking.
 
 ## Figures
 
-Duty bench, extracted core with the foot switch, the other blocks schematic, the control clearing the DAC lines in idle and its clock straight from the source (`signoff sim signoff/rovtrack.toml duty --corner C --samples 0`, eight runs sharing the eight cores):
+Duty bench at ac1bf26, extracted core with the foot switch, the other blocks schematic, the control clearing the DAC lines in idle, the buffered clock and the high-code wake at the end (`signoff sim signoff/rovtrack.toml duty --corner C --samples 0`, three runs beside a clean-clone CI run on the eight cores). The bench now ends at 141 µs with the direct clock; its rows in the clean-clone CI run are in the README.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| duty.normal_uw | 15 µW at tt | 14.69 | 13.20 (not judged) | 16.32 (not judged) |
-| duty.lp_uw | 10 µW at tt | 8.57 | 7.76 (not judged) | 9.51 (not judged) |
+| duty.normal_uw | 15 µW at tt | 14.75 | 13.24 (not judged) | 16.39 (not judged) |
+| duty.lp_uw | 10 µW at tt | 8.60 | 7.79 (not judged) | 9.55 (not judged) |
 | duty.burst_errors | 0 | 0 of 7 decisions | 0 of 7 decisions | 0 of 7 decisions |
-| CPU, one thread | | 224 s | 212 s | 239 s |
+| duty.high_code, duty.high_vbu_first_mv | | 59, 0.009 mV | 59, 0.043 mV | 59, -0.043 mV |
+| CPU, one thread | | 784 s | 646 s | 787 s |
 
 The trim line and the DAC cascode line at 0.1 µA cost 0.2 µW in normal duty and 0.4 µW in lp duty against one switched line of 0.15 µA (14.48 and 8.19 µW at tt). Without the foot switch the rows read 21.04 and 11.33 µW at tt, and 39.10 and 27.59 µW at ss_cold. The attempts are listed under Failures.
 
@@ -118,8 +120,8 @@ Sparse in place of KLU converged on the two samples tried, at 2.5 to 3 times the
 
 The control now clears the DAC lines in idle (Design). Two scratch copies of the duty deck at tt (schematic core without the foot switch, the clock straight from its source) took e to 60 windows above code 0, let the bursts search up and judged the burst after the next wake, on code 59. At the first sample, 1.5 µs after that wake, vbu stood 3.76 mV below its level before the idle time with the lines held, and 0.91 mV below it with the lines cleared, the same as at code 0 (0.92 mV). A third copy with the cascode line left biased in idle read 0 mV at code 0, so the rest came from the cascode line's swing. On the extracted core the same swing also reached vbu through the 13.2 fF between their routes in each core.
 
-With the trim cells on their own line, the DAC cascode line biased through idle and the core's unit-line route moved (Design), the same scratch deck (extracted core with the foot switch, `build/lead/duty_high.sp`, not kept) read vbu at the first sample 8 µV low at code 0 and 27 µV low at code 59, against 0.83 and 0.80 mV with only the line split. At code 59, 27 µV is about 0.12 mV on the thresholds, 0.02 LSB. Between the wake and the first sample vbu dips by up to 2.5 mV at code 59 while the cells come back on, and it has recovered at the first sample. The first decision of that burst, on code 59 with e 2.0 mV above the predicted lower edge, read bits 0 1 as expected (e 303.70 mV); in the three earlier scratch runs the same decision read 0 0, with e at 303.16 to 303.66 mV. The decisions near e do not measure the restart error on their own, because the bench predicts the edges at code 59 from the code-0 window only to within about 1.5 mV. The duty bench now ends with such a wake: at t_high (141 µs) lp falls and e moves 60 windows up, and it prints the code at the next wake and the unit line at its first sample against its level before that idle time (duty.high_code and duty.high_vbu_first_mv, code 59 and 0.009 mV at tt, `signoff sim signoff/rovtrack.toml duty --corner tt --samples 0`, 300 s of CPU beside two other runs). Its decisions at high codes are not judged, and its measuring lines have no short test yet (pending row duty_restart_kick).
+With the trim cells on their own line, the DAC cascode line biased through idle and the core's unit-line route moved (Design), the same scratch deck (extracted core with the foot switch, `build/lead/duty_high.sp`, not kept) read vbu at the first sample 8 µV low at code 0 and 27 µV low at code 59, against 0.83 and 0.80 mV with only the line split. At code 59, 27 µV is about 0.12 mV on the thresholds, 0.02 LSB. Between the wake and the first sample vbu dips by up to 2.5 mV at code 59 while the cells come back on, and it has recovered at the first sample. The first decision of that burst, on code 59 with e 2.0 mV above the predicted lower edge, read bits 0 1 as expected (e 303.70 mV); in the three earlier scratch runs the same decision read 0 0, with e at 303.16 to 303.66 mV. The decisions near e do not measure the restart error on their own, because the bench predicts the edges at code 59 from the code-0 window only to within about 1.5 mV. The duty bench at ac1bf26 ended with such a wake: at 141 µs lp fell and e moved 60 windows up, and the bench printed the code at the next wake and the unit line at its first sample against its level before that idle time (high_code and high_vbu_first_mv: code 59 and 0.009, 0.043 and -0.043 mV at tt, ss_cold and ff_hot, `signoff sim signoff/rovtrack.toml duty --corner C --samples 0`). With the buffered clock that version made the clean-clone CI run take 154.3 CPU minutes, so the wake at a high code was taken out of the bench again, and no committed bench runs it (pending row duty_restart_kick).
 
 **Idle without pd.** With idle raised and pd low (a scratch deck that missed the pd source) the first version drew 1 mA, because the comparator sources were fully on with vbp at vss. The comparator line is now biased in idle, but idle still relies on the control to assert pd with it.
 
-**Bench CPU.** The duty run took 470 s at tt against 3 minutes. The run covers 141 µs, 74 µs of which is the lp period, at about 107 timepoints a microsecond in idle, where only the clock and its kit buffer switched. The clock now drives the control's input bridge straight from a source with 2 ns ramps, and the run takes 199 s at tt beside two other runs, against 446 s for the same deck with the buffered clock beside the same runs, with every decision the same and the power within 0.03 µW. The tracking run keeps the buffered clock: with 1 ns or 2 ns ramps it stopped at tt with a time step too small (at 60.008 µs and 61.017 µs, after its -489 mV step), and with 3 ns ramps its code changed later than the post reads it.
+**Bench CPU.** The duty run took 470 s at tt against 3 minutes. The run covers 141 µs, 74 µs of which is the lp period, at about 107 timepoints a microsecond in idle, where only the clock and its kit buffer switch. With the clock driving the control's input bridge straight from a source with 2 ns ramps, the run took 199 s at tt beside two other runs, against 446 s for the same deck with the buffered clock beside the same runs, with every decision the same and the power within 0.03 µW, and the wake bench 67 s against 82 s. The clean-clone CI run at 42c632f, with the high-code wake added, then stopped the duty run at ss_cold with a time step too small at 172.508 µs, 8 ns after a clock edge, as the tracking run had stopped at tt with that clock (doc/notes/track-timepoints.md). The cause was not found. With the buffered clock and the high-code wake the clean-clone CI run at ac1bf26 passed but took 154.3 CPU minutes, 650 to 760 s a duty run. The duty bench therefore ends at 141 µs again and keeps the direct clock, with which that run reached its end at every corner in the runs at c4e9519 and 42c632f; the wake bench keeps the buffered clock.

@@ -28,7 +28,7 @@ A quiet edge costs about 5 steps through the source's 100 ps ramp, about 7 steps
 
 Tried and dropped in that round: KLU at tt (15% faster on a 20 µs piece with identical decisions, but the whole run stopped at 99.08 µs with "Timestep too small"), source edges of 1 ns (8.5% more timepoints), a control output delay of 100 ps (1% fewer timepoints), and no kit buffers on the control's eight static mode pins (3% less CPU at ss_cold with byte-identical outputs, not kept, so that every pin keeps its buffer). Stopping the clock through the two test-mode holds, as the wake bench does through its search, would remove about 32 quiet edges and was not tried; by the split above that is about 3% of the run.
 
-A later round took the kit buffer off the clock, as the duty and wake benches now run it (doc/notes/duty-idle.md), each run `signoff sim signoff/rovtrack.toml track --corner C --samples 0` on the schematic core beside up to seven other runs:
+A later round took the kit buffer off the clock, as the duty and wake benches also tried (doc/notes/duty-idle.md), each run `signoff sim signoff/rovtrack.toml track --corner C --samples 0` on the schematic core beside up to seven other runs:
 
 - A digital clock from an XSPICE d_source, read from a file the deck writes: ngspice processes an event before it solves the analog step that ends there, and when that step is rejected it backs the event state up, which the co-simulated control cannot do. The run stopped with "time reversal" errors from the Icarus shim and then a time step too small.
 - The clock source driving the control's input bridge directly with 2 ns ramps: ss_cold in 389 s and ff_hot in 505 s with the rows as before (0.4095 and 0.2288 LSB), but tt stopped with a time step too small at 61.017 µs, 1 µs after the -489 mV step. With 1 ns ramps tt stopped at 60.008 µs.
