@@ -35,8 +35,8 @@ xpp vbp vbp vdda vdda sg13_hv_pmos w=5u l=4u ng=5  ; W 1 L 4 per 0.1 uA finger, 
 * which stood 0.9 mV low at the first sample, about 0.8 LSB at code 59.
 xnc vbc ibias vss vss sg13_hv_nmos w=2.5u l=10u ng=1  ; 0.1 uA, which holds the normal duty power under 15 uW
 xpcb vbc vbc nca vdda sg13_hv_pmos w=1u l=2u ng=2
-xpca2 nca vbc nca1 vdda sg13_hv_pmos w=0.375u l=15u ng=1
-xpca1 nca1 vbc vdda vdda sg13_hv_pmos w=0.375u l=15u ng=1
+xpca2 nca vbc nca1 vdda sg13_hv_pmos w=0.375u l=15u ng=1  ; sets the unit device VSD, above
+xpca1 nca1 vbc vdda vdda sg13_hv_pmos w=0.375u l=15u ng=1  ; as xpca2, the two stacked for L 30 at 0.1 uA
 
 * TRIM CASCODE LINE
 * The trim cells take their own copy of the cascode line at half its current, so that it alone goes
@@ -46,7 +46,7 @@ xpca1 nca1 vbc vdda vdda sg13_hv_pmos w=0.375u l=15u ng=1
 xnt vbt ibias vss vss sg13_hv_nmos w=1.25u l=10u ng=1  ; 50 nA
 xptb vbt vbt nta vdda sg13_hv_pmos w=0.5u l=2u ng=1  ; one DAC cascode
 xpta2 nta vbt nta1 vdda sg13_hv_pmos w=0.375u l=30u ng=1  ; L twice xpca2 at half its current
-xpta1 nta1 vbt vdda vdda sg13_hv_pmos w=0.375u l=30u ng=1
+xpta1 nta1 vbt vdda vdda sg13_hv_pmos w=0.375u l=30u ng=1  ; as xpta2
 xut vbt idleb vdda vdda sg13_hv_pmos w=0.3u l=0.45u ng=1  ; HV minimum, carries the 50 nA in idle
 xuta nta idleb vdda vdda sg13_hv_pmos w=0.3u l=0.45u ng=1  ; HV minimum, carries no static current
 xutb nta1 idleb vdda vdda sg13_hv_pmos w=0.3u l=0.45u ng=1  ; as xuta
