@@ -66,7 +66,7 @@ module rovtrack_afe (
     delay_fall[LOW_POWER] = 350.0;
     tau[LOW_POWER] = 300.0;
     clamp[LOW_POWER] = 3.0e-3;
-    wake[LOW_POWER] = 1500.0;
+    wake[LOW_POWER] = 300.0;
     restart[LOW_POWER] = 3000.0;
     load_parameters();
     if ($value$plusargs("afe_time_step=%f", time_step) && time_step <= 0.0)

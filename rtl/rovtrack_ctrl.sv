@@ -32,6 +32,7 @@ module rovtrack_ctrl (
   localparam logic [6:0] PERIOD_LP = 7'd7;
   localparam logic [6:0] BLANK_NORMAL = 7'd4;
   localparam logic [6:0] BLANK_LP = 7'd12;
+  localparam logic [6:0] BLANK_PD_LP = 7'd5;   // after pd in lp, where only the branches restart
   localparam logic [6:0] IDLE_NORMAL = 7'd31;  // 32 cycles, counted down to 0
   localparam logic [6:0] IDLE_LP = 7'd127;     // 128 cycles
   localparam logic [3:0] BURST_LAST = 4'd15;   // 16 decisions a burst
@@ -93,10 +94,13 @@ module rovtrack_ctrl (
   // delay counts down to the next decision, and in idle to the wake. A burst ends
   // where its next decision would fall, so its last result stays valid for one
   // decision period. A change of lp or test, or a fall of duty, ends an idle time
-  // at once, and the wake waits the blanking of the new mode.
+  // at once, and the wake waits the blanking of the new mode. pd keeps every line
+  // biased, so its release in lp waits a shorter blanking than a wake from idle or
+  // a change into lp, after which lines settle.
   logic       lp_seen, test_seen;
   logic [6:0] delay;
   logic [6:0] blank;
+  logic [6:0] pd_blank;
   logic       ready;
   logic       decide;
   logic       sleep;       // the burst ends and idle starts
@@ -105,6 +109,7 @@ module rovtrack_ctrl (
 
   assign mode_change = (lp != lp_seen) || (test != test_seen);
   assign blank       = lp ? BLANK_LP : BLANK_NORMAL;
+  assign pd_blank    = lp ? BLANK_PD_LP : BLANK_NORMAL;
   assign ready       = !pd && !mode_change && !idle && delay == 7'd0;
   assign sleep       = ready && duty && !test && burst_done;
   assign decide      = ready && !sleep;
@@ -121,7 +126,7 @@ module rovtrack_ctrl (
       lp_seen   <= lp;
       test_seen <= test;
       if (pd) begin
-        delay <= blank - 7'd1;
+        delay <= pd_blank - 7'd1;
         valid <= 1'b0;
         idle  <= 1'b0;
       end else if (mode_change) begin

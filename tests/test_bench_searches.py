@@ -201,6 +201,58 @@ def test_wake_edge_search_without_a_crossing_prints_no_figure(tmp_path, params, 
     assert not set(WAKE_FIGURES) & set(found), output
 
 
+# WAKE CASE JUDGING
+
+WAKE_WINDOW_NS = 4000
+
+
+@pytest.mark.parametrize(
+    "params, expected",
+    [
+        ({}, {"t_a_ns": 1990, "t_b_ns": 2490, "normal_ns": 1990, "lp_ns": 2490, "t_ns": 2490}),
+        ({"lp_a": 1, "lp_b": 0}, {"t_a_ns": 1990, "t_b_ns": 2490, "normal_ns": 2490, "lp_ns": 1990, "t_ns": 2490}),
+        ({"wake_a": 2.49e-6, "wake_b": 1.99e-6},
+         {"t_a_ns": 2490, "t_b_ns": 1990, "normal_ns": 2490, "lp_ns": 1990, "t_ns": 2490}),
+        ({"wake_a": 2.49e-6, "wake_b": 1.99e-6, "lp_a": 1, "lp_b": 0},
+         {"t_a_ns": 2490, "t_b_ns": 1990, "normal_ns": 1990, "lp_ns": 2490, "t_ns": 2490}),
+    ],
+    ids=["lp_later", "normal_later", "first_later_in_normal", "first_later_in_lp"],
+)
+def test_wake_judging_reads_known_wakes(tmp_path, params, expected):
+    returncode, output = run_deck(tmp_path, "wake_judge.sp", params)
+    assert returncode == 0, output
+    found = figures(output)
+    for name, value in expected.items():
+        assert number(found, name) == pytest.approx(value, abs=1), name
+    assert number(found, "t_analog_a_ns") == pytest.approx(200, abs=5)
+    assert number(found, "t_analog_b_ns") == pytest.approx(350, abs=5)
+    assert "wake:" not in output, output
+
+
+@pytest.mark.parametrize(
+    "params, netlist_edits, failed",
+    [
+        ({"settle_a": 2.5e-6}, [], ("a",)),
+        ({"wake_b": 4.5e-6}, [], ("b",)),
+        ({"code_a": 1}, [], ("a",)),
+        ({"valid_at_release_b": 1}, [], ("b",)),
+        ({}, [("mpd", "mpx")], ("a", "b")),
+        ({}, [("bit_hi", "bit_hx")], ("a", "b")),
+        ({}, [("valid", "valx")], ("a", "b")),
+    ],
+    ids=["bits_settle_after_valid", "no_valid_in_window", "code_not_0", "valid_high_at_release", "no_pd_pin",
+         "no_bit_hi", "no_valid"],
+)
+def test_wake_judging_reads_a_failed_case_as_the_window(tmp_path, params, netlist_edits, failed):
+    _, output = run_deck(tmp_path, "wake_judge.sp", params, netlist_edits=netlist_edits)
+    found = figures(output)
+    for case in failed:
+        assert number(found, f"t_{case}_ns") == WAKE_WINDOW_NS, output
+        assert f"wake: {case} case has no valid" in output, output
+        assert f"t_analog_{case}_ns" not in found, output
+    assert number(found, "t_ns") == WAKE_WINDOW_NS, output
+
+
 # TRIM SEARCH
 
 

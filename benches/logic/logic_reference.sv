@@ -151,7 +151,7 @@ module logic_reference (
       idle = 0;
       restart();
       end_burst();
-      countdown = blank;
+      countdown = lp ? BLANK_PD_LP : BLANK_NORMAL;
     end else if (change) begin
       // The analog side changes mode as the pin changes, one edge before this one,
       // except out of idle, which it leaves at this edge.

@@ -285,6 +285,16 @@ module logic_tb;
     end
   endtask
 
+  // pd high for seven edges from the drive point, released at the drive point after them.
+  task automatic pd_pulse(input string what);
+    pd = 1'b1;
+    edges(1);
+    check(!afe_idle && afe_pd && !valid && !locked, $sformatf("%s: analog side not held in pd", what));
+    edges(6);
+    drive_point();
+    pd = 1'b0;
+  endtask
+
   // Leaves on the drive point `count` edges into the next idle time.
   task automatic into_idle(input int count);
     while (!afe_idle) edges(1);
@@ -687,7 +697,7 @@ module logic_tb;
     check(afe_pd && !valid && !locked && bit_hi && !bit_lo && t_lo == held, "in pd, lp: outputs not held");
     drive_point();
     pd = 1'b0;
-    blanking(BLANK_LP, held, held - 1, "release of pd mid-search, lp");
+    blanking(BLANK_PD_LP, held, held - 1, "release of pd mid-search, lp");
     relock(-31, "after pd in lp");
 
     // test entered and left mid-search in lp
@@ -741,12 +751,7 @@ module logic_tb;
 
     begin_case("duty_pd");
     into_idle(5);
-    pd = 1'b1;
-    edges(1);
-    check(!afe_idle && afe_pd && !valid && !locked, "pd in idle: analog side not held in pd");
-    edges(6);
-    drive_point();
-    pd = 1'b0;
+    pd_pulse("pd in idle");
     set_e(-14.5);
     blanking(BLANK_NORMAL, -16, -15, "pd released in duty");
 
@@ -764,6 +769,17 @@ module logic_tb;
     watch_bursts(1, 20.5, 1, 0.0, 0);
     check(burst_locked[0] && burst_code[0] == 20 && burst_first_move[0] == 1,
           $sformatf("lp step in idle: burst ends on %0d after %0d decisions", burst_code[0], burst_decisions[0]));
+
+    // pd in an lp burst: the release waits the pd blanking, and the bursts after it the lp blanking
+    begin_case("duty_pd_lp");
+    while (afe_idle) edges(1);
+    edges(2);
+    drive_point();
+    pd_pulse("pd in an lp burst");
+    blanking(BLANK_PD_LP, 20, 20, "pd released in lp duty");
+    watch_bursts(1, 0.0, 0, 0.0, 0);
+    check(burst_decisions[0] == 1 && burst_locked[0] && burst_code[0] == 20,
+          $sformatf("after pd in lp duty: burst takes %0d decisions, code %0d", burst_decisions[0], burst_code[0]));
 
     begin_case("duty_exit");
     into_idle(20);

@@ -301,6 +301,17 @@ module tb_step_rule;
     check(taken > 0, "lp converges");
     decisions(1);
 
+    // Power-down in lp: 5 cycles of blanking after release
+    @(posedge clk);
+    #1 pd = 1'b1;
+    repeat (6) @(posedge clk);
+    #1 check(!valid && !locked && afe_pd && k_of(code) == 10, "power-down in lp holds with valid low");
+    pd = 1'b0;
+    repeat (4) @(posedge clk);
+    #1 check(!valid && k_of(code) == 10, "no decision for 4 cycles after pd in lp");
+    @(posedge clk);
+    #1 check(valid && k_of(code) == 10, "valid and a hold at cycle 5 after pd in lp");
+
     // Leaving lp after a move of 8 takes step 1 on fresh bits
     e = 40.5;
     decisions(4);
