@@ -142,3 +142,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - A gap counts only after two reversals at step 1 in a row between the same two codes; a single one leaves `locked` low and the step at 1.
      - tests/rtl/tb_step_rule.sv: five set cases and a sweep of 9 windows by 12 jumps landing between a sample and its decision, no `locked` with e more than 1 LSB outside the window, first lock on the settled code; the old rule fails the same bench 555 times. track: lock_window row on transistors.
+   * - W1
+     - A pd release in lp waited the 12-cycle lp blanking, 5.5 to 6 µs.
+     - serious
+     - 5 cycles after pd in lp; mode changes and bursts keep 12.
+     - wake bench lp cases, row wake_lp: 2490 ns at every corner (doc/notes/wake-lp.md).

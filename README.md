@@ -24,7 +24,7 @@ The figures below come from ngspice with the kit's models, from the real-number 
 | power_lp | power.lp_uw | 20 µW | 14.6 | | | extracted core | power |
 | offset_trimmed | trim.offset_mv | 2 mV | 1.47 | 1.27 | 1.74 | extracted core | trim (afe_signal, lines held at vdda levels), worst of 30 samples |
 | offset_untrimmed (reported) | trim.untrimmed_mv | | 5.18 | | | extracted core | trim (afe_signal), worst of 30 samples |
-| wake | wake.t_ns | 3000 ns | 1990.0 | 1989.8 | 1990.0 | extracted core | wake |
+| wake | wake.t_ns | 3000 ns | 2489.96 | 2489.76 | 2490.03 | extracted core | wake, worst of normal and lp, `signoff sim` at a9083ff |
 | dnl | dnl.dnl_lsb | 0.9 LSB | 0.31 | | | extracted core | dnl (afe_signal, without the level shifters), worst of 30 samples |
 | lsb_temp (reported) | dnl.lsb_mv | | 5.107 | 5.544 | 4.688 | extracted core | dnl |
 | core_response | core.t_ns | 300 ns | 155.8 | 151.5 | 158.2 | extracted (the drawn core alone) | core |
@@ -33,16 +33,17 @@ The figures below come from ngspice with the kit's models, from the real-number 
 | logic_bench | logic.failures | 0 | 0 | | | model with the control RTL | logic |
 | logic_reset | reset.x_outputs | 0 | 0 | | | RTL | reset |
 | flow_violations | flow.violations | 0 | 0 | | | routed control | flow (15 global density markers printed and waived, see signoff/pending) |
-| slack_slow, slack_fast | flow.slack_slow_ns, flow.slack_fast_ns | at least 0 | 0.293, 0.124 | | | routed control, OpenRCX | flow |
+| slack_slow, slack_fast | flow.slack_slow_ns, flow.slack_fast_ns | at least 0 | 0.2905, 0.1224 | | | routed control, OpenRCX | flow, `signoff sim` at a9083ff |
 | unit_kick (own row) | track.kick_err_lsb | 1 LSB | 0.09 | 0.37 | 0.12 | extracted core | track |
 | kick_code (own row) | track.kick_code_diff | 0 | 0 | 0 | 0 | extracted core | track |
 | lock_window (own row) | track.lock_excess_lsb | 0.25 LSB | 0.11 | 0 | 0 | extracted core | track |
+| wake_lp (own row) | wake.lp_ns | 3000 ns | 2489.96 | 2489.76 | 2490.03 | extracted core | wake, `signoff sim` at a9083ff |
 | duty_power_normal (own row) | duty.normal_uw | 15 µW | 14.72 | | | extracted core | duty |
 | duty_power_lp (own row) | duty.lp_uw | 10 µW | 8.60 | | | extracted core | duty |
 | duty_burst (own row) | duty.burst_errors | 0 | 0 | 0 | 0 | extracted core | duty |
 | input_noise (stretch, own row) | noise.input_noise_uv | | 28.3 | 24.8 | 32.7 | extracted core, estimate from .noise | noise |
 
-The control takes 9915.7 µm² in 680 cells (fill cells not counted) in the flow run. signoff's own table calls every rovtrack row "met on the schematic", while the cells.spice of each of its runs holds the extracted cmp_core with its wiring capacitors. The wake time is set by the control's 4-cycle blanking. The model's response agreement at ss_cold (14.45% against 15%) has the least margin of any row; it moved from 10.89% with the foot switch and the bias changes, and the cause was not traced. The offset and DNL figures of the mismatch samples moved from those of the run at d63d066, because the new devices change each device's draw. Every rovtrack row is met; what stays on the pending list, which CI prints, is the project's own (doc/notes/duty-idle.md for the duty rows, met at the fourth recorded attempt).
+The control takes 9728.8 µm² in 676 cells (fill cells not counted) in the flow run at a9083ff. signoff's own table calls every rovtrack row "met on the schematic", while the cells.spice of each of its runs holds the extracted cmp_core with its wiring capacitors. The wake time is set by the control's blanking after pd, 4 cycles in normal mode and 5 in lp, and with pd released just after a rising clock edge it is 1990 ns in normal mode (wake.normal_ns, 1989.78 to 1990.03 ns) and 2490 ns in lp. The model's response agreement at ss_cold (14.45% against 15%) has the least margin of any row; it moved from 10.89% with the foot switch and the bias changes, and the cause was not traced. The offset and DNL figures of the mismatch samples moved from those of the run at d63d066, because the new devices change each device's draw. Every rovtrack row is met; what stays on the pending list, which CI prints, is the project's own (doc/notes/duty-idle.md for the duty rows, met at the fourth recorded attempt).
 
 The LSB is the unit current times the rppd string, so it follows the kit's resistor corner.
 

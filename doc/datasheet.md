@@ -56,20 +56,20 @@ Every figure in this datasheet takes e at the IP pins, after the source resistan
 
 ## Operating modes
 
-| mode | pd | lp | duty | decision every | blanking after wake | idle between bursts |
-|---|---|---|---|---|---|---|
-| normal | 0 | 0 | 0 | 2 cycles (1 µs) | 4 cycles (2 µs) | |
-| low power | 0 | 1 | 0 | 7 cycles (3.5 µs) | 12 cycles (6 µs) | |
-| normal duty | 0 | 0 | 1 | 2 cycles, at most 16 a burst | 4 cycles | 32 cycles |
-| low-power duty | 0 | 1 | 1 | 7 cycles, at most 16 a burst | 12 cycles | 128 cycles |
-| power-down | 1 | x | x | none | | |
-| test | x | x | x | none, DACs at test_code | | |
+| mode | pd | lp | duty | decision every | blanking after pd | blanking after a mode change or an idle time | idle between bursts |
+|---|---|---|---|---|---|---|---|
+| normal | 0 | 0 | 0 | 2 cycles (1 µs) | 4 cycles (2 µs) | 4 cycles (2 µs) | |
+| low power | 0 | 1 | 0 | 7 cycles (3.5 µs) | 5 cycles (2.5 µs) | 12 cycles (6 µs) | |
+| normal duty | 0 | 0 | 1 | 2 cycles, at most 16 a burst | 4 cycles | 4 cycles | 32 cycles |
+| low-power duty | 0 | 1 | 1 | 7 cycles, at most 16 a burst | 5 cycles | 12 cycles | 128 cycles |
+| power-down | 1 | x | x | none | | | |
+| test | x | x | x | none, DACs at test_code | | | |
 
 Normal mode. The bits are sampled one full cycle after the code moved, pass the second flop on the falling edge, and the next rising edge decides. A decision therefore acts on bits sampled one cycle earlier, and the comparator must settle within that cycle (500 ns) after a move of the window.
 
 Low-power mode. The comparator currents drop to one fifth and a decision is taken every 7 cycles.
 
-Power-down. pd switches off the comparator branches and keeps the gate lines biased, so the wake is a restart of branches and not a recharge of lines. In pd the analog side reads bit_hi 1 and bit_lo 0, which the control takes as hold. After pd is released, `valid` stays low and no decision is taken for 4 cycles in normal mode and 12 in lp. The measured wake to valid bits is 1990 ns (table below), and it is set by the 4-cycle blanking.
+Power-down. pd switches off the comparator branches and keeps the gate lines biased, so the wake is a restart of branches and not a recharge of lines. In pd the analog side reads bit_hi 1 and bit_lo 0, which the control takes as hold. After pd is released, `valid` stays low and no decision is taken for 4 cycles in normal mode and 5 in lp. The lp blanking after pd is shorter than the 12 cycles after a change into lp or an idle time, because only the branches restart. The measured wake to valid bits is 1990 ns in normal mode and 2490 ns in lp with pd released just after a rising clock edge, and it is set by the blanking. With pd released just before a rising edge, the bits are sampled 1.5 µs after the pd edge, and in the wake bench the lp comparator outputs were right at most 352 ns after it at every corner (table below).
 
 Mode changes. A change of lp or test flushes the synchroniser, sets the step to 1 and waits the blanking of the new mode.
 
@@ -113,6 +113,7 @@ Either supply can come first. The level shifters hold their safe state while dvd
 | pd held asserted after vdda reaches its level | at least 50 µs | powerup bench: the unit line comes within 1 mV in 42 to 50 µs |
 | ibias present | before pd is released | every current is mirrored from it |
 | wake from pd release to valid bits, normal mode | 1990 ns | wake bench, below |
+| wake from pd release to valid bits, low-power mode | 2490 ns | wake bench, below |
 | vdda current with pd asserted, both supplies up | 2.7 µA | powerup bench at tt and ss_cold |
 | peak vdda current while vdda ramps in 10 µs | 35 to 66 µA | powerup bench, ss_cold to sf_cold_3v6 |
 | pin current with both supplies at 0 and the sources driven | 12 to 19 µA into the vdda net | powerup bench, ss_cold to tt |
@@ -141,7 +142,8 @@ Unless a row says otherwise, figures are from ngspice with the kit's models in t
 | response, normal | response.t_ns | 3 mV past a window edge, codes 0, ±40 | 158.7 | 161.4 | 161.8 | ns | 300 | extracted core | response |
 | response, low power | response_lp.t_ns | as above, lp | 570 | 593 | 600 | ns | 2500 | extracted core | response_lp |
 | response, drawn core alone | core.t_ns | 3 mV past its edge, bias as schematic | 151.5 | 155.8 | 158.2 | ns | 300 | extracted core | core (cmp_core) |
-| wake | wake.t_ns | pd released to valid bits, normal mode | 1989.8 | 1990.0 | 1990.0 | ns | 3000 | extracted core | wake |
+| wake, normal | wake.normal_ns | pd released to valid bits at code 0, e inside the window and 3 mV above it, pd 10 ns after a rising clock edge | 1989.78 | 1989.96 | 1990.03 | ns | 3000 | extracted core | wake, `signoff sim` at a9083ff |
+| wake, low power | wake.lp_ns | as above in lp, and e inside the window with pd 10 ns before a rising edge; wake.t_ns is the worst of both modes | 2489.76 | 2489.96 | 2490.03 | ns | 3000 | extracted core | wake, `signoff sim` at a9083ff |
 | analog power, normal | power.normal_uw | vdda, code 0, e at the window centre, tt only | | 42.7 | | µW | 70 | extracted core | power |
 | analog power, low power | power.lp_uw | as above, lp | | 14.6 | | µW | 20 | extracted core | power |
 | analog power, normal duty | duty.normal_uw | one duty period, code 0, trim 0, e steady, tt only | | 14.72 | | µW | 15 | extracted core | duty |
@@ -157,10 +159,10 @@ Unless a row says otherwise, figures are from ngspice with the kit's models in t
 | input-referred noise | noise.input_noise_uv | one comparator at its trip point, from 1 kHz through the first stage's response, estimate from .noise | 24.8 | 28.3 | 32.7 | µV rms | | extracted core | noise |
 | model response agreement | model.resp_err_pct | model against transistors at the same corner, code 0, both edges, normal and lp | 7.36 | 7.36 | 14.45 | % | 15 | model against extracted core | model |
 | full-span convergence | model.conv_cycles | worst over starts at -64, 0, +63 and 14 targets, normal mode | 29 | 29 | 29 | cycles | 40 (goal) | model with the control RTL | model |
-| control area | flow.area_um2 | stock OpenROAD flow on sg13g2_stdcell, fill cells not counted | | 9915.7 | | µm² | | routed layout | flow |
-| control cells | flow.cells | as above | | 680 | | | | routed layout | flow |
-| setup and hold slack, slow | flow.slack_slow_ns | slow Liberty (1.08 V, 125 °C), 5% derate, hold sets it | | 0.293 | | ns | ≥ 0 | routed layout, OpenRCX | flow |
-| setup and hold slack, fast | flow.slack_fast_ns | fast Liberty (1.32 V, -40 °C), 5% derate, hold sets it | | 0.124 | | ns | ≥ 0 | routed layout, OpenRCX | flow |
+| control area | flow.area_um2 | stock OpenROAD flow on sg13g2_stdcell, fill cells not counted | | 9728.8 | | µm² | | routed layout | flow, `signoff sim` at a9083ff |
+| control cells | flow.cells | as above | | 676 | | | | routed layout | flow, `signoff sim` at a9083ff |
+| setup and hold slack, slow | flow.slack_slow_ns | slow Liberty (1.08 V, 125 °C), 5% derate, hold sets it | | 0.2905 | | ns | ≥ 0 | routed layout, OpenRCX | flow, `signoff sim` at a9083ff |
+| setup and hold slack, fast | flow.slack_fast_ns | fast Liberty (1.32 V, -40 °C), 5% derate, hold sets it | | 0.1224 | | ns | ≥ 0 | routed layout, OpenRCX | flow, `signoff sim` at a9083ff |
 
 ## Noise
 
