@@ -2,8 +2,9 @@ rovtrack wake case judging on two behavioural wakes with known times
 .param wake_a=1.99u wake_b=2.49u settle_a=0.5u settle_b=0.6u analog_a=0.2u analog_b=0.35u
 .param lp_a=0 lp_b=1 code_a=0 valid_at_release_b=0
 
-* Each case releases pd at its slot, and the bits settle to the inside bits (hi 0, lo 1) settle
-* after the pd edge; valid rises wake after it. In pd the bits read hi 1 and lo 0.
+* Each case releases pd at its slot. Its bits reach the inside bits (hi 0, lo 1) settle_a or
+* settle_b after the pd edge, its comparator outputs analog_a or analog_b after it, and valid rises
+* wake_a or wake_b after it. In pd the bits read hi 1 and lo 0.
 .option reltol=1e-4 method=gear
 vvdvdd dvdd 0 1.2
 bhalf half 0 v=v(dvdd)/2

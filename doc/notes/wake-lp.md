@@ -18,7 +18,7 @@ The control loaded the same blanking after pd as after a change into lp and at t
 
 ## Fix
 
-A release of pd in lp now waits 5 cycles (BLANK_PD_LP in rtl/rovtrack_ctrl.sv). A change of lp or test and the start of a burst keep the 12-cycle lp blanking, so the duty bursts and the flush at a mode change are unchanged. The same runs with the mended control (a9083ff):
+A release of pd in lp now waits 5 cycles (BLANK_PD_LP in rtl/rovtrack_ctrl.sv), which met the limit at the first attempt. A change of lp or test and the start of a burst keep the 12-cycle lp blanking, so the duty bursts and the flush at a mode change are unchanged. The same runs with the mended control (a9083ff):
 
 | case | tt | ss_cold | ff_hot |
 |---|---|---|---|
