@@ -73,7 +73,7 @@ Power-down. pd switches off the comparator branches and keeps the gate lines bia
 
 Mode changes. A change of lp or test flushes the synchroniser, sets the step to 1 and waits the blanking of the new mode.
 
-Duty mode. The control runs bursts. A burst releases the idle state, waits the blanking of the mode and takes decisions until the window is caught or 16 decisions have passed. The analog side then goes idle for 32 cycles in normal mode or 128 in lp, and the next burst starts. The idle state is deeper than pd: the control clears every DAC line, so every DAC cell is off, and the trim cells' own cascode line goes to vdda, so every trim cell is off. The ibias diode, the unit line, the comparator line and the DAC cascode line stay biased. The comparator line is kept because switching it off cost more at each wake (about 33 µA for 2 µs at tt) than it saves, and the DAC cascode line because its swing at each wake disturbed the unit line into the first sample. At the wake the control sets the DAC lines of k again, so the cells come back through their own switches, where their kick dummies cancel their charge on the unit line. The blanking covers the restart: the unit line is within 0.05 mV of its level at the first sample at every corner at code 0, and within 0.05 mV after a wake at code 59 (a version of the duty deck with a wake at a high code, run with `signoff sim` at ac1bf26 and taken out of the bench for its CPU time). k is held through the idle time, `code` keeps the last reported code, and the step starts at 1 in every burst. A burst that never catches the window still ends after 16 decisions.
+Duty mode. The control runs bursts. A burst releases the idle state, waits the blanking of the mode and takes decisions until the window is caught or 16 decisions have passed. The analog side then goes idle for 32 cycles in normal mode or 128 in lp, and the next burst starts. The idle state is deeper than pd: the control clears every DAC line, so every DAC cell is off, and the trim cells' own cascode line goes to vdda, so every trim cell is off. The ibias diode, the unit line, the comparator line and the DAC cascode line stay biased. The comparator line is kept because switching it off cost more at each wake (about 33 µA for 2 µs at tt) than it saves, and the DAC cascode line because its swing at each wake disturbed the unit line into the first sample. At the wake the control sets the DAC lines of k again, so the cells come back through their own switches, where their kick dummies cancel their charge on the unit line. With both trim codes at 0 the blanking covers the restart: the unit line is within 0.05 mV of its level at the first sample at every corner at code 0, and within 0.05 mV after a wake at code 59 (a version of the duty deck with a wake at a high code, run with `signoff sim` at ac1bf26 and taken out of the bench for its CPU time). With the trim codes at full scale the unit line is further than 0.05 mV from its level at the first sample, because the trim cells come back on while their cascode line is still far from its bias. k is held through the idle time, `code` keeps the last reported code, and the step starts at 1 in every burst. A burst that never catches the window still ends after 16 decisions.
 
 Test mode. Tracking stops, the DACs take test_code as k (lo at k, hi at k+1), test_short closes the switch between the vfb and vref pin nodes, and both bits stay readable on bit_hi and bit_lo. `code` follows test_code.
 
@@ -116,9 +116,12 @@ Either supply can come first. The level shifters hold their safe state while dvd
 | wake from pd release to valid bits, low-power mode | 2490 ns | wake bench, below |
 | vdda current with pd asserted, both supplies up | 2.7 µA | powerup bench at tt and ss_cold |
 | peak vdda current while vdda ramps in 10 µs | 35 to 66 µA | powerup bench, ss_cold to sf_cold_3v6 |
-| pin current with both supplies at 0 and the sources driven | 12 to 19 µA into the vdda net | powerup bench, ss_cold to tt |
+| pin current with both supplies at 0, sources at 0.75 V through 1 kΩ, tt and ss_cold | 12 to 19 µA into the vdda net | powerup bench at tt and ss_cold |
+| pd released | at least three rising clock edges after rst_n rises | control |
 
-The unit line's MIM sits between the line and vdda, so the line rises with vdda and the 1 µA diode then pulls 29 pF down by about 0.9 V. A window edge is right only once the line has settled, and decisions taken earlier are made against a wrong LSB. With both supplies at 0 the converter's sources push their current through the pins into the vdda net, a drop of about 9 mV on each 1 kΩ source while the IP is unpowered, so the reference and feedback drivers must tolerate that load. The junction that carries it was not traced. These figures come from the power-up bench, run once at the crossings on the circuits of commit f7342e9 (schematic blocks, extracted core, before the trim's NMOS steering pair), and are kept in doc/notes/crossings.md.
+The unit line's MIM sits between the line and vdda, so the line rises with vdda and the 1 µA diode then pulls 29 pF down by about 0.9 V. A window edge is right only once the line has settled, and decisions taken earlier are made against a wrong LSB. With both supplies at 0 the converter's sources push current through the pins into the vdda net, a drop of about 9 mV on each 1 kΩ source at 0.75 V while the IP is unpowered, so the reference and feedback drivers must tolerate that load. The current flows from the pins through the input short's HV PMOS, whose diffusions sit on the two pin nodes, into its n-well on vdda. It rises steeply as the pins go toward 1.0 V and with temperature, so the figure at 0.75 V bounds nothing over the input range of 0.5 to 1.0 V, and the drivers are sized for the highest pin voltage and temperature of the application. These figures come from the power-up bench, run once at the crossings on the circuits of commit f7342e9 (schematic blocks, extracted core, before the trim's NMOS steering pair), and are kept in doc/notes/crossings.md.
+
+The control leaves reset with the low-power blanking of 12 cycles loaded, whatever lp is. Its reset synchroniser passes the rise of rst_n on at the second rising clock edge, and pd still asserted at the third edge loads the blanking of the mode. pd released earlier, together with rst_n or within the two cycles of the synchroniser, makes the first wake after reset wait the low-power blanking in either mode, and that wake misses the wake time.
 
 ## LSB and span
 
@@ -139,8 +142,8 @@ Unless a row says otherwise, figures are from ngspice with the kit's models in t
 | parameter | figure | conditions | min | typ | max | unit | limit | view | run |
 |---|---|---|---|---|---|---|---|---|---|
 | tracking error | track.err_lsb | worst \|k + 1/2 - e/LSB\| at the checkpoints, with the control | 0.23 | 0.61 | 0.61 | LSB | 1 | extracted core | track |
-| response, normal | response.t_ns | 3 mV past a window edge, codes 0, ±40 | 158.7 | 161.4 | 161.8 | ns | 300 | extracted core | response |
-| response, low power | response_lp.t_ns | as above, lp | 570 | 593 | 600 | ns | 2500 | extracted core | response_lp |
+| response, normal | response.t_ns | from the window centre to 3 mV past a window edge, codes 0, ±40 | 158.7 | 161.4 | 161.8 | ns | 300 | extracted core | response |
+| response, low power | response_lp.t_ns | as above, from the window centre, lp | 570 | 593 | 600 | ns | 2500 | extracted core | response_lp |
 | response, drawn core alone | core.t_ns | 3 mV past its edge, bias as schematic | 151.5 | 155.8 | 158.2 | ns | 300 | extracted core | core (cmp_core) |
 | wake, normal | wake.normal_ns | pd released to valid bits at code 0, e inside the window and 3 mV above it, pd 10 ns after a rising clock edge | 1989.78 | 1989.96 | 1990.03 | ns | 3000 | extracted core | wake, `signoff sim` at a9083ff |
 | wake, low power | wake.lp_ns | as above in lp, and e inside the window with pd 10 ns before a rising edge; wake.t_ns is the worst of both modes | 2489.76 | 2489.96 | 2490.03 | ns | 3000 | extracted core | wake, `signoff sim` at a9083ff |
@@ -148,7 +151,7 @@ Unless a row says otherwise, figures are from ngspice with the kit's models in t
 | analog power, low power | power.lp_uw | as above, lp | | 14.6 | | µW | 20 | extracted core | power |
 | analog power, normal duty | duty.normal_uw | one duty period, code 0, trim 0, e steady, tt only | | 14.72 | | µW | 15 | extracted core | duty |
 | analog power, low-power duty | duty.lp_uw | as above, lp | | 8.60 | | µW | 10 | extracted core | duty |
-| unit line at the first sample after a wake | high_vbu_first_mv | code 59, against its level before the idle time | -0.043 | 0.009 | 0.043 | mV | | extracted core | duty deck with a high-code wake, `signoff sim` at ac1bf26 |
+| unit line at the first sample after a wake | high_vbu_first_mv | code 59, both trim codes at 0, against its level before the idle time | -0.043 | 0.009 | 0.043 | mV | | extracted core | duty deck with a high-code wake, `signoff sim` at ac1bf26 |
 | offset after trim | trim.offset_mv | worst of hi and lo and of 30 samples a corner, trimmed at 3.3 V and 27 °C, held at the corner (worst of each corner: 1.47, 1.27, 1.74) | 0.20 | | 1.74 | mV | 2 | extracted core | trim |
 | offset before trim | trim.untrimmed_mv | worst of hi and lo, 30 samples at tt | 0.32 | | 5.18 | mV | | extracted core | trim |
 | window DAC DNL | dnl.dnl_lsb | worst \|DNL\|, both comparators, threshold -64 to +64, 30 samples at tt | 0.09 | | 0.31 | LSB | 0.9 | extracted core | dnl |
