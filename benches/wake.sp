@@ -25,7 +25,7 @@ set num_threads=1
 
 .include "$ROOT/benches/lib/solver.ctl"
 
-save dvdd epin half estep mpd mlp rst_n out_hi out_lo valid locked bit_hi bit_lo
+save dvdd epin half estep mpd out_hi out_lo valid locked bit_hi bit_lo
 + code0 code1 code2 code3 code4 code5 code6 xafe.xsig.chi
 + dhr0 dhr1 dhr2 dhr3 dhr4 dhr5 dhr6 dhf0 dhf1 dhf2 dhf3 dhf4 dhf5 dhf6
 + dlr0 dlr1 dlr2 dlr3 dlr4 dlr5 dlr6 dlf0 dlf1 dlf2 dlf3 dlf4 dlf5 dlf6
@@ -94,7 +94,8 @@ if found
   * case. Every pd is held for the same time and released at the case's release slot. A case ends
   * 3 ns after valid rises, or at the end of its window, because nothing later is measured. The
   * decision that raises valid in an above case moves the code to 1, so the control is reset during
-  * the next pd, and the reset ends 0.2 us after pd rises, which leaves two edges of pd after it.
+  * the next pd. The reset ends 0.2 us after pd rises, and pd is still high at the third and fourth
+  * rising edges after it, once the reset synchroniser has let go, as the datasheet's sequencing asks.
   set step_pwl = "0 -4m 0.5u -4m 2.5u 10m 4.5u -4m"
   set pd_pwl = "0 0"
   let level_before = -4e-3

@@ -65,7 +65,7 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 | `make model-record` | a long tracking record of the control around the real-number model, into build/model_record |
 | `python3 doc/plots.py build/signoff --record build/model_record/record.txt` | the datasheet's plots from a finished `signoff run` (needs matplotlib) |
 
-CI (`.ci/run`) installs what it uses, builds the control and the layout, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone at commit 47640ac it took 38 min 21 s of wall time and 257.8 CPU minutes on an 8-core machine with 2.0 GHz cores, over the budget of 150 CPU minutes and 30 minutes, and ended with SIGNOFF PASS for cmp_core and for rovtrack, every row met. Every bench ran 1.7 to 1.9 times as long as in the run at 71be875 on another machine (136.8 CPU minutes and 20 min 41 s), and the wake bench, which now wakes the converter in lp too, about 2.9 times (doc/notes/bench-cpu.md).
+CI (`.ci/run`) installs what it uses, builds the control and the layout, runs `make test`, prints signoff/pending and runs `signoff run` on each configuration in signoff/. On a clean clone at commit 47640ac it took 38 min 21 s of wall time and 257.8 CPU minutes on an 8-core machine with 2.0 GHz cores, over the budget of 150 CPU minutes and 30 minutes, and ended with SIGNOFF PASS for cmp_core and for rovtrack, every row met. Every bench ran 1.7 to 1.9 times as long as in the run at 71be875 on another machine (136.8 CPU minutes and 20 min 41 s), and the wake bench, which now wakes the converter in lp too, about 2.9 times. Two later runs on the same machine that changed no bench took 281.0 CPU minutes (959ab6c) and 296.9 CPU minutes and 43 min 47 s (0bd5d18), both SIGNOFF PASS (doc/notes/bench-cpu.md).
 
 ## Layout of the repository
 

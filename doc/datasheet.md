@@ -119,7 +119,7 @@ Either supply can come first. The level shifters hold their safe state while dvd
 | pin current with both supplies at 0, sources at 0.75 V through 1 kΩ, tt and ss_cold | 12 to 19 µA into the vdda net | powerup bench at tt and ss_cold |
 | pd released | at least three rising clock edges after rst_n rises | control |
 
-The unit line's MIM sits between the line and vdda, so the line rises with vdda and the 1 µA diode then pulls 29 pF down by about 0.9 V. A window edge is right only once the line has settled, and decisions taken earlier are made against a wrong LSB. With both supplies at 0 the converter's sources push current through the pins into the vdda net, a drop of about 9 mV on each 1 kΩ source at 0.75 V while the IP is unpowered, so the reference and feedback drivers must tolerate that load. The current flows from the pins through the input short's HV PMOS, whose diffusions sit on the two pin nodes, into its n-well on vdda. It rises steeply as the pins go toward 1.0 V and with temperature, so the figure at 0.75 V bounds nothing over the input range of 0.5 to 1.0 V, and the drivers are sized for the highest pin voltage and temperature of the application. These figures come from the power-up bench, run once at the crossings on the circuits of commit f7342e9 (schematic blocks, extracted core, before the trim's NMOS steering pair), and are kept in doc/notes/crossings.md.
+The unit line's MIM sits between the line and vdda, so the line rises with vdda and the 1 µA diode then pulls 29 pF down by about 0.9 V. A window edge is right only once the line has settled, and decisions taken earlier are made against a wrong LSB. With both supplies at 0 the converter's sources push current through the pins into the vdda net, a drop of about 9 mV on each 1 kΩ source at 0.75 V while the IP is unpowered, so the reference and feedback drivers must tolerate that load. The current flows from the pins through the input short's HV PMOS, whose diffusions sit on the two pin nodes, into its n-well on vdda. It rises steeply as the pins go toward 1.0 V and with temperature, so the figure at 0.75 V bounds nothing over the input range of 0.5 to 1.0 V, and the drivers must be sized for the highest pin voltage and temperature of the application. These figures come from the power-up bench, run once at the crossings on the circuits of commit f7342e9 (schematic blocks, extracted core, before the trim's NMOS steering pair), and are kept in doc/notes/crossings.md.
 
 The control leaves reset with the low-power blanking of 12 cycles loaded, whatever lp is. Its reset synchroniser passes the rise of rst_n on at the second rising clock edge, and pd still asserted at the third edge loads the blanking of the mode. pd released earlier, together with rst_n or within the two cycles of the synchroniser, makes the first wake after reset wait the low-power blanking in either mode, and that wake misses the wake time.
 

@@ -6,6 +6,8 @@ The CPU table of the plan budgets about 130 CPU minutes for the whole clean-clon
 
 The clean-clone CI run at 47640ac (`git clone`, `bash .ci/run` with HOME unset and `/usr/bin/time` around it, on an 8-core machine with 2.0 GHz Xeon cores and nothing else running) passed in 38 min 21 s of wall time and 257.8 CPU minutes (15376 s user and 90 s system), over the budget of 150 CPU minutes and 30 minutes. cmp_core and rovtrack both ended SIGNOFF PASS, every rovtrack row met. Every bench took longer than in the run at 71be875 below, which ran on another machine: track 1360, 1018 and 1370 s at tt, ss_cold and ff_hot, response 378, 341 and 367 s, response_lp 376, 452 and 336 s, trim 51.6, 43.1 and 43.0 s mean a sample, dnl 46.0 s mean at tt, duty 508, 449 and 492 s, model 217, 261 and 195 s, and the flow 377 s, 1.7 to 1.9 times their spans at 71be875. The wake deck of 71be875, run alone with `signoff sim` on the same machine at tt, took 181 s of wall time against 98 s in that CI run, so most of the increase is this machine. The wake bench of 47640ac, with its two lp cases (wake-lp.md), took 283, 251 and 274 s, against 98, 80 and 95 s for the normal-mode bench at 71be875. Its two lp cases make each corner's transient 9 µs longer (22 µs against 13 µs), all of it with the clock running.
 
+Two later clean-clone CI runs on the same machine, the same way under `/usr/bin/time -v`, changed no bench: at 959ab6c 41 min 28 s and 281.0 CPU minutes (16757 s user, 103 s system), and at 0bd5d18, which changed the datasheet alone, 43 min 47 s and 296.9 CPU minutes (17704 s user, 108 s system). Both ended SIGNOFF PASS for cmp_core and rovtrack. With the run at 47640ac, three runs of the same benches spread from 257.8 to 296.9 CPU minutes (15 %) on this machine, all over the budget.
+
 The clean-clone CI run at 71be875 (`git clone`, `env HOME= bash .ci/run` on the 8-core machine, with nothing else running) passed in 20 min 41 s of wall time and 136.8 CPU minutes (8143 s user and 63 s system, from `/usr/bin/time` around the whole run), within 150 CPU minutes and 30 minutes. cmp_core and rovtrack both ended SIGNOFF PASS, every rovtrack row met. The spans of its runs add up to 124 minutes: track 787, 556 and 787 s at tt, ss_cold and ff_hot, response 201, 182 and 203 s, response_lp 197, 250 and 197 s, wake 98, 80 and 95 s, trim 29.3, 20.4 and 24.6 s mean a sample (30 a corner), dnl 22.7 s mean at tt, and the duty bench, with its clock straight from the source, 270, 237 and 274 s. trim is still over its 15 s line.
 
 Four clean-clone CI runs came before it in the same round, each `git clone`, `env HOME= bash .ci/run` with `/usr/bin/time` around it on the 8-core machine:
